@@ -1,0 +1,150 @@
+Design review
+=============
+
+The nine findings below are those of "Design review of the architecture",
+which examined the plan before any cell was drawn, and keep its numbers. Each
+row gives the failing case, the severity that the review gave it, the fix, and
+the test or run that covers it, with the later part that brings that test
+where it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the filter delay measured to the delayed copy, a pulse 10% wider
+       than 0.5 ns overlapped that copy by 50 ps. The TH22 needs more overlap
+       than that to latch, so the wide pulse was blocked at every corner.
+     - serious
+     - The filter delay is measured from X to Y for a long pulse, so it
+       includes the TH22. knv_dly_1 is sized for about 1 ns at the typical
+       corner.
+     - Filter bench rows ``filter_delay``, ``filter_wide_passes`` and
+       ``filter_narrow_blocked``, which come with knv_dly_1 and the filter
+       bench in phase 2.
+   * - 2
+     - The fault ``filter_short`` could not be caught, because the bench
+       scales both pulses from the delay it measures and a shorter delay
+       cell shortens the narrow pulse with it.
+     - serious
+     - The fault cuts knv_dly_1 to about a fifth of its delay, and the locked
+       row ``filter_delay`` requires at least 0.5 ns at every corner.
+     - The fault ``filter_short``, caught by ``spec:filter_delay``, which
+       comes with knv_dly_1 and the filter bench in phase 2.
+   * - 3
+     - knv_regtmr_1 is 44 to 51 µm wide. It fit in no gap between taps
+       36 µm apart, and standing alone between two taps its middle was more
+       than 20 µm from a tie.
+     - serious
+     - The register carries a knv_tap_1 at mid-width. Taps are placed in a
+       checkerboard with a spacing of 56 µm in each row, and the bit-slice
+       pitch is the register width rounded up to whole sites.
+     - The tap arrangement test in ``tests/template.test``, which checks the
+       20 µm bound of rules LU.a and LU.b at a spacing of 56 µm, and the
+       register's own layout. The test that the gap holds the register
+       comes with knv_regtmr_1.
+   * - 4
+     - OpenSTA writes a zero delay on each arc that it disables to break a
+       handshake loop, among them the completion tree's root that drives the
+       input register's ``KI``. The Icarus cycle time would have come out
+       short by up to 1.5 ns.
+     - serious
+     - ``block/sdf.tcl`` replaces every zero IOPATH with the arc's delay from
+       ``report_dcalc`` and fails if a zero is left.
+     - ``block/sdf.tcl`` and its tcltest on a three-stage ring, which come
+       with the block.
+   * - 5
+     - A single inverter on ``KI`` drives it low after reset, so every input
+       rail gate holds NULL while the environment presents DATA and the
+       block deadlocks.
+     - moderate
+     - ``KI`` is buffered by knv_inv_1 driving knv_inv_4, a non-inverting
+       pair.
+     - The block's ``ki`` buffer pair, which comes with the inverters in
+       phase 2. Until then the tree's last gate drives ``KI`` directly.
+   * - 6
+     - The cycle-time estimate counted one wavefront and left out
+       the 260 fF ``KI`` net, so it was about half the likely figure.
+     - moderate
+     - The budget reads about 4.5 ns at the typical corner and 7 ns at the
+       slow one, and bench windows are sized from it.
+     - The cycle-time runs at the three corners, in phase 2.
+   * - 7
+     - The slice bench runs at every corner, but the cycle time was planned
+       at the typical and slow corners only, so the bench had no Icarus
+       reference at the fast corner.
+     - moderate
+     - The cycle time is measured at all three corners, and the slice bench
+       fails when the Icarus table of its corner is missing.
+     - The slice bench, in phase 2.
+   * - 8
+     - Counting side states, TH34W2 needs 784 transients per corner and the
+       register up to 1,568, against a cap of 400. Phase 1 alone would run
+       past 60 minutes on two cores.
+     - serious
+     - One ngspice process for each cell, corner and arc. The slowest side
+       state is chosen at the grid's four corner points before the full
+       sweep, and transient windows and steps follow the expected delay. CI
+       is budgeted at 45 minutes on eight cores, and a two-core overrun is
+       listed as unmet.
+     - The characterisation timing printed in CI, which comes with the
+       characteriser in the next part of phase 1.
+   * - 9
+     - The Metal1 tracks at y = 0.21 µm and 3.57 µm lie under the 0.44 µm
+       rails, so only seven of the nine tracks can carry a pin.
+     - minor
+     - The template states seven usable tracks, and pins use tracks 1 to 7
+       only.
+     - The tests in ``tests/template.test`` and ``tests/lef.test`` that check
+       every pin against tracks 1 to 7. These run now.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second reading of the plan raised two more cases. Nothing was simulated for
+them, and neither part is built yet. Each stays on the pending list
+(``plan:case:tmr_correct_rail_high`` and ``plan:case:filter_negative_dip``)
+until its part is built and the case is simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - Case
+     - Failing case
+     - Rule for the fix
+     - Status
+   * - 1
+     - We start in NULL and send DATA0, so all three rail-0 copies rise and
+       Q0 is asserted. If copy Q0a wrongly stays high while D0 and KI fall,
+       Q0b and Q0c fall and the voter sees 1, 0, 0. A TH23 releases only
+       when every input is low, so its hold1 network keeps Q0 asserted, KO
+       stays low and the handshake stalls. The 12 cases of the tmr bench
+       hold the correct rail low or the other rail high, never the correct
+       rail high through NULL, so ``tmr_unmasked`` would read 0 although the
+       plan expects any single wrong copy to leave Q correct and the
+       handshake running. The planted fault ``regtmr_voter_cut_high`` gives
+       the voter the same inputs.
+     - The tmr bench adds six cases, in which each copy of the correct rail
+       is held high through NULL for both DATA values. The register's voter
+       must release with any two copies low, or else the bench must report
+       the stall as unmasked.
+     - Not built yet. The register and its bench come with knv_regtmr_1.
+   * - 2
+     - The transient filter is specified and tested for positive pulses
+       only, so a short dip on an asserted rail can pass. With a delay cell
+       of 0.9 ns rising and 0.1 ns falling delay every row passes, yet a
+       0.4 ns dip on X while DATA is held drops Y. That can let the next
+       register clear early and take the same DATA twice.
+     - The filter delay is specified for both edges, and
+       ``filter.delay_ns`` reports the smaller of the two. Wide and narrow
+       pulses are sent in both polarities. ``wide_passed`` counts a pass
+       only if both polarities pass, and ``narrow_passed`` counts one if
+       either passes.
+     - Not built yet. It comes with knv_dly_1 and the filter bench in
+       phase 2.

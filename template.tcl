@@ -1,0 +1,53 @@
+# Knevra layout template, sourced by every flow script and test
+
+# row and site
+set template(row_height)     3.78
+set template(site_name)      KnevraSite
+set template(site_width)     0.48
+set template(site_symmetry)  Y
+
+# supply rails, Metal1, centred on the row edges
+set template(rail_layer)     Metal1
+set template(rail_width)     0.44
+set template(vss_y)          0.0
+set template(vdd_y)          3.78
+
+# routing tracks
+set template(htrack_offset)  0.21
+set template(htrack_pitch)   0.42
+set template(htrack_layers)  {Metal1 Metal3 Metal5}
+set template(vtrack_offset)  0.24
+set template(vtrack_pitch)   0.48
+set template(vtrack_layers)  {Metal2 Metal4}
+
+# Tracks 0 and 8 lie under the rails, so pins use tracks 1 to 7 only.
+set template(pin_layer)      Metal1
+set template(pin_track_first) 1
+set template(pin_track_last)  7
+
+# wells and implants of gate cells
+set template(nwell_bottom)   1.75
+set template(nwell_top)      4.17
+set template(psd_bottom)     1.76
+set template(psd_top)        3.60
+
+# Diffusion keeps this far from the cell's sides. At both sides of a gate cell
+# the p diffusion reaches down to edge_pdiff_bottom, so the pSD that Magic
+# derives meets a neighbour's at the same height.
+set template(diffusion_inset)   0.12
+set template(edge_pdiff_bottom) 2.18
+
+# taps: OpenROAD tapcell checkerboard, alternate rows offset by half the spacing
+set template(tap_cell)       knv_tap_1
+set template(tap_spacing)    56.0
+set template(tap_max_distance) 20.0
+set template(tap_cell_width) 0.96
+
+# Widest cell that a gap between taps must hold, and the bit-slice pitch.
+# Both wait for knv_regtmr_1, so they stay empty until it is drawn.
+set template(gap_cell)       {}
+set template(slice_pitch)    {}
+
+# characterisation point for Verilog specify delays
+set template(nominal_slew_ns) 0.0186
+set template(nominal_load_pf) 0.005

@@ -1,0 +1,101 @@
+# LEF checks
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow checks.tcl]
+load_template [file join $root template.tcl] template
+
+proc case_problems {name} {
+    global root template
+    lef_problems [file join $root tests cases $name] template
+}
+
+proc mentions {problems pattern} {
+    expr {[lsearch -glob $problems $pattern] >= 0}
+}
+
+# Cells
+test lef-good-cell {a cell 2.40 um wide with every pin on a track} -body {
+    case_problems good.lef
+} -result {}
+
+test lef-origin-applied {a cell shifted by ORIGIN 0.48 0 is still on the tracks} -body {
+    case_problems origin_offset.lef
+} -result {}
+
+test lef-width-not-whole-sites {2.41 um is not a whole number of 0.48 um sites} -body {
+    mentions [case_problems width_not_whole_sites.lef] "*2.410 wide, not a whole number*"
+} -result 1
+
+test lef-height-not-row-height {a cell 3.77 um high does not fit the row} -body {
+    mentions [case_problems height_not_row.lef] "*3.770 high, not the row height*"
+} -result 1
+
+test lef-pin-misses-track {a pin from x 0.33 to 0.60 reaches neither 0.24 nor 0.72} -body {
+    mentions [case_problems pin_misses_track.lef] "*pin A *no Metal1 RECT*"
+} -result 1
+
+test lef-pin-covers-track {the same pin widened to 0.80 holds x 0.72 by 0.08} -body {
+    case_problems pin_covers_track.lef
+} -result {}
+
+test lef-pin-short-of-track {a pin from y 1.40 holds track 3 at 1.47 by only 0.07} -body {
+    mentions [case_problems pin_short_of_track.lef] "*pin A *no Metal1 RECT*"
+} -result 1
+
+test lef-wrong-site {a cell on another site} -body {
+    mentions [case_problems wrong_site.lef] "*SITE CoreSite, not KnevraSite*"
+} -result 1
+
+test lef-missing-vdd {a row cell without its VDD pin} -body {
+    mentions [case_problems no_vdd.lef] "*no pin VDD*"
+} -result 1
+
+test lef-no-macro {a file with a header only} -body {
+    mentions [case_problems no_macro.lef] "*no MACRO*"
+} -result 1
+
+# Files that cannot be read as LEF
+test lef-missing-file {a LEF that does not exist} -body {
+    mentions [case_problems no_such_cell.lef] "*does not exist*"
+} -result 1
+
+test lef-truncated-in-port {a file cut in the middle of a PORT} -body {
+    set problems [case_problems truncated_in_port.lef]
+    list [mentions $problems "*does not end with ;*"] \
+         [mentions $problems "*ends inside PORT of B*"]
+} -result {1 1}
+
+test lef-nonsense-line-in-pin {a line that is no PIN statement} -body {
+    mentions [case_problems nonsense_in_pin.lef] "*line 34: 'GLITTER 0.300 ;' is not a statement of PIN Y*"
+} -result 1
+
+# Sites
+test lef-site-case-good {a site LEF with the template's site} -body {
+    case_problems site_good.lef
+} -result {}
+
+test lef-site-case-wrong-symmetry {a site with symmetry X Y} -body {
+    mentions [case_problems site_wrong_symmetry.lef] "*SYMMETRY Y*"
+} -result 1
+
+# Committed views
+test lef-committed-cells {every committed cell LEF passes} -body {
+    set files [lsearch -all -inline -not [lsort [glob -nocomplain -directory [file join $root lef] *.lef]] */knevra_site.lef]
+    if {![llength $files]} {
+        return "no cell LEF under lef/"
+    }
+    set problems {}
+    foreach file $files {
+        lappend problems {*}[lef_problems $file template]
+    }
+    return $problems
+} -result {}
+
+test lef-committed-site {the committed site LEF matches the template} -body {
+    lef_problems [file join $root lef knevra_site.lef] template
+} -result {}
+
+cleanupTests

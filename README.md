@@ -1,0 +1,53 @@
+# Knevra
+
+Knevra is a small library of NULL convention logic (NCL) cells for the IHP SG13G2 kit at 1.2 V. It serves a self-timed dual-rail datapath in a detector read-out chip, so besides the threshold gates it carries a triple-redundant register bit and a C-element transient filter with its own delay cell. Every cell is drawn by hand in Magic and described a second time by a hand-written SPICE schematic, and Tcl batch scripts write every other view from those two sources.
+
+## Tools
+
+| Tool | Version | Debian package used here |
+|---|---|---|
+| Magic | 8.3 | none, part of the machine image |
+| Netgen | 1.5 | none, part of the machine image |
+| ngspice | 45 | part of the machine image; Debian's `ngspice` stands in where it does not run |
+| OpenROAD and OpenSTA | | none, part of the machine image |
+| Icarus Verilog | | none, part of the machine image |
+| Yosys | | none, part of the machine image |
+| `signoff` | | none, part of the machine image |
+| tclsh with tcltest and tcllib | 8.6 | `tcl` for tclsh, `tcllib` for tcltest and tcllib |
+| GNU make | | `make` |
+| patch, rsync, git | | `patch`, `rsync`, `git` |
+
+The EDA tools and `signoff` are not served by Debian here, so `.ci/run` only checks that they are on the path and prints their versions. The one exception is ngspice: where ngspice 45 is missing or does not run, `.ci/run` installs Debian's `ngspice` (44.2 at present) as the nearest package, puts it first on the path and says so in the log. Figures from such a run come from that version. The Debian packages are installed by `.ci/run` when they are missing.
+
+`$PDK_ROOT` must point to the kit folder that holds `ihp-sg13g2`.
+
+## Building and testing
+
+```
+make            # every view (GDS, LEF, extraction) from source
+make test       # the tcltest suite, then signoff run signoff/knevra.toml
+make signoff    # sign-off alone
+```
+
+`signoff` is the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, and every one of them is on the pending list `signoff/pending`.
+
+CI runs `bash .ci/run` in a fresh clone. It checks and installs the tools, runs `make test`, prints the pending list and the time of each stage, and fails when `make test` fails.
+
+The specification's part of the configuration, `signoff/knevra.limits.toml`, must equal the locked copy, and `signoff lock` compares the two. It is refreshed from the lock with
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| `cells/` | the layout (`.mag`) and schematic (`.spice`) of each cell |
+| `lef/` | the committed LEF and the site definition |
+| `flow/` | Magic batch scripts and the writers of the other views |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest suites with their cases, fixtures and planted faults |
+| `doc/` | the layout template and other design notes |
+
+The layout numbers that every script sources are in `template.tcl`, and `doc/template.md` gives the reason for each.
