@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797710196
+timestamp 1797710371
 << nwell >>
 rect -48 350 1296 834
 << nmos >>
@@ -22,9 +22,9 @@ rect 296 506 322 660
 rect 398 506 424 660
 rect 500 506 526 660
 rect 602 506 628 660
-rect 704 506 730 660
-rect 806 506 832 660
-rect 908 506 934 660
+rect 704 422 730 660
+rect 806 422 832 660
+rect 908 422 934 660
 rect 1112 436 1138 660
 << ndiff >>
 rect 24 226 92 240
@@ -95,19 +95,20 @@ rect 526 588 548 620
 rect 580 588 602 620
 rect 526 506 602 588
 rect 628 506 704 660
-rect 730 506 806 660
+rect 24 436 78 506
+rect 658 422 704 506
+rect 730 422 806 660
 rect 832 620 908 660
 rect 832 588 854 620
 rect 886 588 908 620
-rect 832 506 908 588
+rect 832 422 908 588
 rect 934 552 1002 660
 rect 934 520 956 552
 rect 988 520 1002 552
-rect 934 506 1002 520
+rect 934 422 1002 520
 rect 1044 620 1112 660
 rect 1044 588 1058 620
 rect 1090 588 1112 620
-rect 24 436 78 506
 rect 1044 436 1112 588
 rect 1138 620 1224 660
 rect 1138 588 1160 620
@@ -166,10 +167,10 @@ rect 483 478 543 492
 rect 483 446 497 478
 rect 529 446 543 478
 rect 483 432 543 446
-rect 585 478 645 492
-rect 585 446 599 478
-rect 631 446 645 478
-rect 585 432 645 446
+rect 583 478 643 492
+rect 583 446 597 478
+rect 629 446 643 478
+rect 583 432 643 446
 rect 381 394 441 408
 rect 381 362 395 394
 rect 427 362 441 394
@@ -182,14 +183,14 @@ rect 296 240 322 264
 rect 398 240 424 348
 rect 500 240 526 432
 rect 602 240 628 432
-rect 704 408 730 506
+rect 704 408 730 422
 rect 687 394 747 408
 rect 687 362 701 394
 rect 733 362 747 394
 rect 687 348 747 362
 rect 704 240 730 348
-rect 806 324 832 506
-rect 908 324 934 506
+rect 806 324 832 422
+rect 908 324 934 422
 rect 1112 418 1138 436
 rect 1064 404 1138 418
 rect 1064 372 1078 404
@@ -220,7 +221,7 @@ rect 1112 60 1138 96
 rect 191 446 223 478
 rect 89 362 121 394
 rect 497 446 529 478
-rect 599 446 631 478
+rect 597 446 629 478
 rect 395 362 427 394
 rect 293 278 325 310
 rect 701 362 733 394
@@ -255,8 +256,8 @@ rect 376 520 956 552
 rect 988 520 998 552
 rect 181 446 191 478
 rect 223 446 497 478
-rect 529 446 599 478
-rect 631 446 641 478
+rect 529 446 597 478
+rect 629 446 641 478
 rect 1064 408 1124 418
 rect 79 362 89 394
 rect 121 362 395 394

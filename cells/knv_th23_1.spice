@@ -15,12 +15,12 @@ XH1_B  n3 B VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1
 XH1_C  n3 C VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1
 
 * reset: Z high once every input is de-asserted
-XR_A   p1 A VDD VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
-XR_B   p2 B p1 VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
+XR_A   p1 A VDD VDD sg13_lv_pmos w=1.19u l=0.13u ng=1
+XR_B   p2 B p1 VDD sg13_lv_pmos w=1.19u l=0.13u ng=1
 XR_C   Z  C p2 VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
 
 * hold0: keeps Z high while Y is low and fewer than two inputs are asserted
-XH0_Y  p3 Y VDD VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
+XH0_Y  p3 Y VDD VDD sg13_lv_pmos w=1.19u l=0.13u ng=1
 XH0_A  p4 A p3 VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
 XH0_B1 Z  B p4 VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
 XH0_C1 Z  C p4 VDD sg13_lv_pmos w=0.77u l=0.13u ng=1
