@@ -39,7 +39,7 @@ set template(edge_pdiff_bottom) 2.18
 
 # taps: OpenROAD tapcell checkerboard, alternate rows offset by half the spacing
 set template(tap_cell)       knv_tap_1
-set template(tap_spacing)    56.0
+set template(tap_spacing)    55.68
 set template(tap_max_distance) 20.0
 set template(tap_cell_width) 0.96
 

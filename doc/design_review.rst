@@ -42,10 +42,10 @@ where it is not built yet.
        than 20 µm from a tie.
      - serious
      - The register carries a knv_tap_1 at mid-width. Taps are placed in a
-       checkerboard with a spacing of 56 µm in each row, and the bit-slice
+       checkerboard with a spacing of 55.68 µm (116 sites) in each row, and the bit-slice
        pitch is the register width rounded up to whole sites.
      - The tap arrangement test in ``tests/template.test``, which checks the
-       20 µm bound of rules LU.a and LU.b at a spacing of 56 µm, and the
+       20 µm bound of rules LU.a and LU.b at a spacing of 55.68 µm, and the
        register's own layout. The test that the gap holds the register
        comes with knv_regtmr_1.
    * - 4
@@ -106,8 +106,8 @@ where it is not built yet.
 Cases from the second review of the plan
 ----------------------------------------
 
-A second reading of the plan raised two more cases. Nothing was simulated for
-them, and neither part is built yet. Each stays on the pending list
+A second reading of the plan raised two more cases. Neither part is built
+yet, so neither case has been simulated on its part. Each stays on the pending list
 (``plan:case:tmr_correct_rail_high`` and ``plan:case:filter_negative_dip``)
 until its part is built and the case is simulated.
 

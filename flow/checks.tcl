@@ -211,6 +211,11 @@ proc template_problems {arrayName} {
         lappend problems "tap spacing $template(tap_spacing) is not wider than\
             the tap cell ($template(tap_cell_width))"
     }
+    # tapcell snaps to sites, so the spacing and the row offset must be whole sites
+    if {![checks::whole [expr {$template(tap_spacing) / 2.0}] $template(site_width)]} {
+        lappend problems "half the tap spacing ($template(tap_spacing) / 2) is not\
+            a whole number of $template(site_width) um sites"
+    }
     set worst [tap_worst_distance template]
     if {$worst > $template(tap_max_distance) + $tolerance} {
         lappend problems [format "a point of a row can be %.3f um from the\

@@ -52,7 +52,7 @@ gds write [file join $build gds $cell.gds]
 
 # LEF
 cd [file join $build lef]
-lef write $cell.lef
+lef write $cell.lef -nomaster
 header [file join $build lef $cell.lef] cells/$cell.mag
 
 # extraction with coupling capacitance

@@ -108,9 +108,17 @@ test template-tap-spacing-past-limit {0.01 um past the limit breaks the 20 um ru
     mentions [template_with tap_spacing [expr {$tap_limit + 0.01}]] "*nearest tie*LU.a and LU.b*"
 } -result 1
 
-test template-tap-spacing-within-limit {0.01 um short of the limit passes} -body {
-    template_with tap_spacing [expr {$tap_limit - 0.01}]
-} -result {}
+test template-tap-spacing-within-limit {0.01 um short of the limit keeps the 20 um rule} -body {
+    mentions [template_with tap_spacing [expr {$tap_limit - 0.01}]] "*nearest tie*"
+} -result 0
+
+test template-tap-spacing-off-sites {a spacing whose half is not whole sites cannot be snapped} -body {
+    mentions [template_with tap_spacing 55.69] "*half the tap spacing*whole number*"
+} -result 1
+
+test template-tap-spacing-odd-sites {an odd number of sites leaves the row offset off the grid} -body {
+    mentions [template_with tap_spacing 55.20] "*half the tap spacing*whole number*"
+} -result 1
 
 # Loading
 test template-missing-file {a template that does not exist cannot be loaded} -body {

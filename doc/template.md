@@ -66,11 +66,11 @@ Our cells are tapless. knv_tap_1 (`tap_cell`) carries the NWell tie, an ntap und
 | Key | Value | Reason |
 |---|---|---|
 | `tap_max_distance` | 20 µm | rules LU.a and LU.b allow 20 µm from any active to a tie |
-| `tap_spacing` | 56 µm | in-row spacing of OpenROAD's `tapcell` checkerboard |
+| `tap_spacing` | 55.68 µm | in-row spacing of OpenROAD's `tapcell` checkerboard, 116 sites, so that half of it is a whole number of sites too |
 
-Taps are placed by OpenROAD's `tapcell` in a checkerboard, with alternate rows offset by half the in-row spacing. The substrate and the NWell stripes are shared by neighbouring rows, so an active can be served by a tie in its own row or in the row next to it. The worst case lies a quarter of the spacing from a tap, 14 µm along the row, and from there the neighbouring row's tie is one row height further away. That is under 18 µm even counted as Manhattan distance, inside the 20 µm that LU.a and LU.b allow.
+Taps are placed by OpenROAD's `tapcell` in a checkerboard, with alternate rows offset by half the in-row spacing. The substrate and the NWell stripes are shared by neighbouring rows, so an active can be served by a tie in its own row or in the row next to it. The worst point of a row is where its own row's tap and the neighbouring row's tap are equally far away. We count no height to a tie in the own row and a whole row height to one in the neighbouring row, both as Manhattan distance, which puts that point a quarter of the spacing plus half a row height from the own tap. At 55.68 µm that is 15.3 µm from the nearest tap's edge, inside the 20 µm that LU.a and LU.b allow. The bound is reached at a spacing of 74.36 µm. The spacing is 116 sites, because `tapcell` snaps taps to sites and the offset rows need half the spacing to be whole sites as well.
 
-The spacing also leaves a gap of about 55 µm between two taps in a row. That gap must hold the widest cell (`gap_cell`), knv_regtmr_1, which comes out 44 µm to 51 µm wide. The register carries its own tap at mid-width, so it is clean when it stands alone between two taps.
+The spacing also leaves a gap of 54.72 µm between two taps in a row. That gap must hold the widest cell (`gap_cell`), knv_regtmr_1, which comes out 44 µm to 51 µm wide. The register carries its own tap at mid-width, so it is clean when it stands alone between two taps.
 
 ## Bit-slice pitch
 
