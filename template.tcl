@@ -28,6 +28,7 @@ set template(pin_track_last)  7
 # wells and implants of gate cells
 set template(nwell_bottom)   1.75
 set template(nwell_top)      4.17
+set template(nwell_overhang) 0.24
 set template(psd_bottom)     1.76
 set template(psd_top)        3.60
 

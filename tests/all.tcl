@@ -22,13 +22,19 @@ foreach line [split [read $channel] \n] {
 close $channel
 
 # Tally of each test
-array set count {passed 0 failed 0 skipped 0 missed 0}
+array set count {passed 0 failed 0 missed 0}
 set seen [dict create]
 set notes {}
 
+# No test here has a constraint, so a test that did not run counts as failed
 proc tally {name outcome} {
     global count seen notes misses
     dict set seen $name 1
+    if {$outcome eq "skipped"} {
+        incr count(failed)
+        lappend notes "did not run: $name"
+        return
+    }
     if {![dict exists $misses $name]} {
         incr count($outcome)
         return
@@ -41,9 +47,6 @@ proc tally {name outcome} {
         passed {
             incr count(failed)
             lappend notes "listed miss now passes: $name"
-        }
-        skipped {
-            incr count(skipped)
         }
     }
 }
@@ -87,10 +90,6 @@ foreach note $notes {
     puts $note
 }
 puts "$count(missed) listed misses"
-set summary "$count(passed) passed, $count(failed) failed"
-if {$count(skipped)} {
-    append summary ", $count(skipped) skipped"
-}
-puts $summary
+puts "$count(passed) passed, $count(failed) failed"
 flush stdout
 exit [expr {$count(failed) > 0}]

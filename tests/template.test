@@ -125,6 +125,14 @@ test template-missing-file {a template that does not exist cannot be loaded} -bo
     load_template [file join $root tests cases no_such_template.tcl] missing
 } -returnCodes error -match glob -result "*does not exist*"
 
+test template-not-a-number {a row height that is not a number is a problem} -body {
+    mentions [template_with row_height 3.7x] "row_height is not a number*"
+} -result 1
+
+test template-garbled-file {a template that Tcl cannot read does not load} -body {
+    load_template [file join $root tests cases template_garbled.tcl] garbled
+} -returnCodes error -match glob -result "*cannot be sourced*"
+
 test template-missing-key {a template without row_height names the key and the required set} -setup {
     set channel [open [file join $root template.tcl]]
     set text [read $channel]

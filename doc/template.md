@@ -43,6 +43,7 @@ Every pin is drawn on Metal1 (`pin_layer`) and must cover at least one intersect
 |---|---|---|
 | `nwell_bottom` | 1.75 µm | the kit's NWell edge |
 | `nwell_top` | 4.17 µm | 0.39 µm past the top edge, as the kit draws it |
+| `nwell_overhang` | 0.24 µm | the NWell reaches this far past each side, as the kit draws it, so even a one-site fill has a well 0.96 µm wide (rule NW.a asks 0.62 µm) |
 | `psd_bottom` | 1.76 µm | the kit's pSD edge, in gate cells |
 | `psd_top` | 3.60 µm | the kit's pSD edge, in gate cells |
 
