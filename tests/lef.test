@@ -94,6 +94,22 @@ test lef-committed-cells {every committed cell LEF passes} -body {
     return $problems
 } -result {}
 
+test lef-every-listed-cell {every cell of the sign-off configuration has a committed LEF} -body {
+    set channel [open [file join $root signoff knevra.toml]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^cells\s*=\s*\[(.*)\]} $text -> list]} {
+        return "no cells list in signoff/knevra.toml"
+    }
+    set missing {}
+    foreach cell [regexp -all -inline {[A-Za-z0-9_]+} $list] {
+        if {![file isfile [file join $root lef $cell.lef]]} {
+            lappend missing $cell
+        }
+    }
+    return $missing
+} -result {}
+
 test lef-committed-site {the committed site LEF matches the template} -body {
     lef_problems [file join $root lef knevra_site.lef] template
 } -result {}
