@@ -1,6 +1,8 @@
 # Knevra: views, tests and sign-off
 
-CELLS    := knv_th23_1 knv_tap_1 knv_fill_1 knv_fill_2 knv_fill_4
+# The cells are those of the sign-off configuration
+CELLS    := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/knevra.toml | tr -d '",')
+$(if $(CELLS),,$(error signoff/knevra.toml has no cells list))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build

@@ -112,6 +112,10 @@ test template-tap-spacing-within-limit {0.01 um short of the limit keeps the 20 
     mentions [template_with tap_spacing [expr {$tap_limit - 0.01}]] "*nearest tie*"
 } -result 0
 
+test template-tap-spacing-below-limit-on-sites {154 sites, the widest even count under the limit, gives no problem} -body {
+    template_with tap_spacing 73.92
+} -result {}
+
 test template-tap-spacing-off-sites {a spacing whose half is not whole sites cannot be snapped} -body {
     mentions [template_with tap_spacing 55.69] "*half the tap spacing*whole number*"
 } -result 1
