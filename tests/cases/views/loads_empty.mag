@@ -1,0 +1,3 @@
+magic
+tech ihp-sg13g2
+<< end >>

@@ -1,0 +1,14 @@
+magic
+tech ihp-sg13g2
+timestamp 1797709813
+<< checkpaint >>
+rect -1024 -825 1120 1417
+rect -1000 -1022 1096 -825
+<< nwell >>
+rect -24 175 120 417
+<< metal1 >>
+rect 0 356 96 400
+rect 0 -22 96 22
+<< properties >>
+string FIXED_BBOX 0 0 96 378
+<< end >>

@@ -29,6 +29,8 @@ make test       # the tcltest suite, then signoff run signoff/knevra.toml
 make signoff    # sign-off alone
 ```
 
+`make` stops before any Magic run when `PDK_ROOT` or the kit is missing, and a failed build never replaces a committed view in `lef/`.
+
 The suite ends with a line `N passed, N failed` and exits non-zero on any failure. A test that fails and is kept as a case is listed in `tests/misses` with its reason. The runner reports it and does not fail on it, but fails once it passes, so the list stays true.
 
 `signoff` is the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, and every one of them is on the pending list `signoff/pending`.
