@@ -16,4 +16,5 @@ flabel metal1 0 -22 192 22 0 FreeSans 80 0 0 0 VSS
 port 2 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 192 378
+string MASKHINTS_PSD -7 176 199 360 -7 -18 199 18
 << end >>
