@@ -1,9 +1,13 @@
 # Consistency checks of the template and of the LEF views
 
 namespace eval checks {
-    # Metal1 minimum width and spacing of the kit (rules M1.a and M1.b)
+    # Kit rules M1.a, M1.b, V1.a, V1.c, Act.b and pSD.b
     variable metal1_width 0.16
     variable metal1_space 0.18
+    variable via1_size 0.19
+    variable via1_enclosure 0.01
+    variable active_space 0.21
+    variable psd_space 0.31
     variable tolerance 1e-6
 
     variable required_keys {
@@ -12,8 +16,9 @@ namespace eval checks {
         htrack_offset htrack_pitch htrack_layers
         vtrack_offset vtrack_pitch vtrack_layers
         pin_layer pin_track_first pin_track_last
-        nwell_bottom nwell_top psd_bottom psd_top
-        tap_cell tap_spacing tap_max_distance tap_cell_width
+        nwell_bottom nwell_top nwell_overhang psd_bands psd_overhang
+        diffusion_inset
+        tap_method tap_cell tap_spacing tap_max_distance tap_cell_width
         gap_cell slice_pitch
         nominal_slew_ns nominal_load_pf
     }
@@ -21,15 +26,25 @@ namespace eval checks {
         row_height site_width rail_width vss_y vdd_y
         htrack_offset htrack_pitch vtrack_offset vtrack_pitch
         pin_track_first pin_track_last
-        nwell_bottom nwell_top psd_bottom psd_top
+        nwell_bottom nwell_top nwell_overhang psd_overhang diffusion_inset
         tap_spacing tap_max_distance tap_cell_width
         nominal_slew_ns nominal_load_pf
     }
     variable positive_keys {
         row_height site_width rail_width htrack_pitch vtrack_pitch
-        tap_spacing tap_max_distance tap_cell_width
+        diffusion_inset tap_spacing tap_max_distance tap_cell_width
     }
+
+    # The only method that flow/taps.tcl models
+    variable tap_methods {place}
+
+    # Core widths that the tap check sweeps at most, and its row counts. The
+    # block's core has an even number of rows (taps::row_count_problems).
+    variable tap_sweep_limit 5000
+    variable tap_rows {2 4}
 }
+
+source [file join [file dirname [file normalize [info script]]] taps.tcl]
 
 proc checks::same {a b} {
     variable tolerance
@@ -81,18 +96,32 @@ proc load_template {path arrayName} {
     return $path
 }
 
-# Worst Manhattan distance from a point of a row to a tie, for the tapcell
-# checkerboard. Own ties sit at 0 and S, the neighbouring rows' ties at S/2,
-# one row height away. The distance to the own tie grows with x while that to
-# the neighbour's falls, so the worst point is where the two meet, at
-# x = S/4 + H/2, unless the row height alone or the half spacing limits it.
-proc tap_worst_distance {arrayName} {
+# Horizontal tracks of one row, from the bottom edge to the top edge
+proc checks::row_tracks {arrayName} {
     upvar 1 $arrayName template
-    set spacing [expr {double($template(tap_spacing))}]
-    set height $template(row_height)
-    set half_tap [expr {$template(tap_cell_width) / 2.0}]
-    expr {max(0.0, min($spacing / 2.0 - $half_tap,
-                       max($height, $spacing / 4.0 + $height / 2.0 - $half_tap)))}
+    variable tolerance
+    set tracks {}
+    for {set track 0} {1} {incr track} {
+        set y [expr {$template(htrack_offset) + $track * $template(htrack_pitch)}]
+        if {$y > $template(row_height) + $tolerance} {
+            return $tracks
+        }
+        lappend tracks $y
+    }
+}
+
+# Closest approach of a Via1 pad centred on y to either rail, negative when
+# the pad runs into a rail. Along a horizontal track the pad takes the 0.05 um
+# endcap enclosure (rule V1.c1) at its ends, so its height is the cut plus the
+# 0.01 um side enclosure twice.
+proc checks::pad_clearance {arrayName y} {
+    upvar 1 $arrayName template
+    variable via1_size
+    variable via1_enclosure
+    set half_pad [expr {$via1_size / 2.0 + $via1_enclosure}]
+    set half_rail [expr {$template(rail_width) / 2.0}]
+    expr {min($y - $half_pad - ($template(vss_y) + $half_rail),
+              ($template(vdd_y) - $half_rail) - $y - $half_pad)}
 }
 
 proc template_problems {arrayName} {
@@ -118,6 +147,25 @@ proc template_problems {arrayName} {
             lappend problems "$key is not a track index: '$template($key)'"
         }
     }
+    if {[info exists template(psd_bands)]} {
+        if {[catch {llength $template(psd_bands)} count] || $count != 2} {
+            lappend problems "psd_bands is not two bands {bottom top}:\
+                '$template(psd_bands)'"
+        } else {
+            foreach band $template(psd_bands) {
+                if {[catch {llength $band} count] || $count != 2
+                        || ![checks::numbers $band]} {
+                    lappend problems "pSD band '$band' is not {bottom top}"
+                }
+            }
+        }
+    }
+    if {[info exists template(tap_method)]
+            && $template(tap_method) ni $checks::tap_methods} {
+        lappend problems "tap_method '$template(tap_method)' is not one of\
+            [join $checks::tap_methods {, }], the arrangement that the tap\
+            checks model"
+    }
     if {[llength $problems]} {
         return $problems
     }
@@ -140,10 +188,9 @@ proc template_problems {arrayName} {
             vertical track pitch $template(vtrack_pitch)"
     }
     foreach direction {htrack vtrack} {
-        set half [expr {$template(${direction}_pitch) / 2.0}]
-        if {![checks::same $template(${direction}_offset) $half]} {
+        if {![checks::same $template(${direction}_offset) 0.0]} {
             lappend problems "${direction}_offset $template(${direction}_offset)\
-                is not half the pitch ($half)"
+                is off the kit's grid, whose tracks start at 0"
         }
     }
     if {$template(slice_pitch) ne ""
@@ -160,32 +207,27 @@ proc template_problems {arrayName} {
         lappend problems "VDD rail is centred on y = $template(vdd_y), not on\
             the row height $template(row_height)"
     }
-    set tracks [expr {round($template(row_height) / $template(htrack_pitch))}]
+    set tracks [checks::row_tracks template]
     set first $template(pin_track_first)
     set last $template(pin_track_last)
-    if {$first < 0 || $last >= $tracks || $first > $last} {
+    if {$first < 0 || $last >= [llength $tracks] || $first > $last} {
         lappend problems "pin tracks $first to $last do not lie within\
-            tracks 0 to [expr {$tracks - 1}]"
+            tracks 0 to [expr {[llength $tracks] - 1}]"
     }
-    set half_rail [expr {$template(rail_width) / 2.0}]
-    set half_wire [expr {$checks::metal1_width / 2.0}]
-    set vss_edge [expr {$template(vss_y) + $half_rail}]
-    set vdd_edge [expr {$template(vdd_y) - $half_rail}]
-    for {set track 0} {$track < $tracks} {incr track} {
-        set y [expr {$template(htrack_offset) + $track * $template(htrack_pitch)}]
-        if {$track >= $first && $track <= $last} {
-            set clearance [expr {min($y - $half_wire - $vss_edge,
-                                     $vdd_edge - $y - $half_wire)}]
-            if {![checks::at_least $clearance $checks::metal1_space]} {
-                lappend problems [format "a pin on track %d (y = %.3f) is\
-                    %.3f um from a rail, less than the Metal1 spacing of %.2f um" \
-                    $track $y $clearance $checks::metal1_space]
-            }
-        } elseif {abs($y - $template(vss_y)) > $half_rail + $tolerance
-                && abs($y - $template(vdd_y)) > $half_rail + $tolerance} {
-            lappend problems [format "track %d (y = %.3f) is neither a pin\
-                track nor covered by a rail" $track $y]
+    set track 0
+    foreach y $tracks {
+        set clearance [checks::pad_clearance template $y]
+        set usable [checks::at_least $clearance $checks::metal1_space]
+        if {$track >= $first && $track <= $last && !$usable} {
+            lappend problems [format "a Via1 pad on pin track %d (y = %.3f)\
+                is %.3f um from a rail, less than the Metal1 spacing of\
+                %.2f um" $track $y $clearance $checks::metal1_space]
+        } elseif {($track < $first || $track > $last) && $usable} {
+            lappend problems [format "track %d (y = %.3f) keeps a Via1 pad\
+                %.3f um from the rails but is not a pin track" \
+                $track $y $clearance]
         }
+        incr track
     }
 
     # Wells and implants
@@ -197,36 +239,99 @@ proc template_problems {arrayName} {
         lappend problems "NWell top $template(nwell_top) does not pass the\
             top edge of the row"
     }
-    if {!($template(psd_top) > $template(psd_bottom))} {
-        lappend problems "pSD top $template(psd_top) is not above its\
-            bottom $template(psd_bottom)"
+    foreach band $template(psd_bands) {
+        lassign $band bottom top
+        if {!($top > $bottom)} {
+            lappend problems "pSD band $bottom to $top has its top below its bottom"
+        }
     }
-    if {![checks::at_least $template(psd_bottom) $template(nwell_bottom)]} {
-        lappend problems "pSD bottom $template(psd_bottom) lies below the\
+    lassign $template(psd_bands) upper lower
+    lassign $upper bottom top
+    if {![checks::at_least $bottom $template(nwell_bottom)]} {
+        lappend problems "the upper pSD band starts at $bottom, below the\
             NWell bottom $template(nwell_bottom)"
+    }
+    if {![checks::at_least $template(vdd_y) $top]} {
+        lappend problems "the upper pSD band reaches $top, past the VDD rail's\
+            centre $template(vdd_y)"
+    } else {
+        # A flipped row above mirrors the band about the VDD rail's centre
+        set space [expr {2.0 * ($template(vdd_y) - $top)}]
+        if {$space > $tolerance
+                && ![checks::at_least $space $checks::psd_space]} {
+            lappend problems [format "the upper pSD band leaves %.3f um to its\
+                mirror in a flipped row, less than the pSD spacing of %.2f um"\
+                $space $checks::psd_space]
+        }
+    }
+    lassign $lower bottom top
+    if {![checks::same [expr {($bottom + $top) / 2.0}] $template(vss_y)]} {
+        lappend problems "the lower pSD band $bottom to $top is not centred on\
+            the VSS rail, so it does not meet its mirror in a flipped row"
+    }
+    if {$template(psd_overhang) < -$tolerance} {
+        lappend problems "psd_overhang $template(psd_overhang) leaves a gap\
+            between neighbours' bands"
+    }
+    set apart [expr {2.0 * $template(diffusion_inset)}]
+    if {![checks::at_least $apart $checks::active_space]} {
+        lappend problems [format "a diffusion inset of %.3f um leaves\
+            neighbours' diffusions %.3f um apart, less than the %.2f um of\
+            rule Act.b" $template(diffusion_inset) $apart $checks::active_space]
     }
 
     # Taps
     if {!($template(tap_spacing) > $template(tap_cell_width))} {
         lappend problems "tap spacing $template(tap_spacing) is not wider than\
             the tap cell ($template(tap_cell_width))"
+        return $problems
     }
-    # tapcell snaps to sites, so the spacing and the row offset must be whole sites
+    if {![checks::whole $template(tap_cell_width) $template(site_width)]} {
+        lappend problems "the tap cell width $template(tap_cell_width) is not\
+            a whole number of $template(site_width) um sites"
+    }
     if {![checks::whole [expr {$template(tap_spacing) / 2.0}] $template(site_width)]} {
         lappend problems "half the tap spacing ($template(tap_spacing) / 2) is not\
             a whole number of $template(site_width) um sites"
     }
-    set worst [tap_worst_distance template]
-    if {$worst > $template(tap_max_distance) + $tolerance} {
-        lappend problems [format "a point of a row can be %.3f um from the\
-            nearest tie, more than the %.1f um of rules LU.a and LU.b" \
-            $worst $template(tap_max_distance)]
-    }
+    lappend problems {*}[tap_distance_problems template]
 
     return $problems
 }
 
-# The gap between two taps of a row must hold the widest cell
+# Worst distance to a tie under each rule over every core width from two
+# taps to three tap spacings and a tap at each end, in whole sites
+proc tap_distance_problems {arrayName} {
+    upvar 1 $arrayName template
+    set site $template(site_width)
+    set first [expr {int(ceil(2.0 * $template(tap_cell_width) / $site - $checks::tolerance))}]
+    set last [expr {int(ceil((3.0 * $template(tap_spacing)
+                              + 2.0 * $template(tap_cell_width)) / $site - $checks::tolerance))}]
+    if {$last - $first > $checks::tap_sweep_limit} {
+        return [list "the tap spacing $template(tap_spacing) needs more than\
+            $checks::tap_sweep_limit core widths to check"]
+    }
+    set worst [dict create LU.a {-1.0} LU.b {-1.0}]
+    for {set sites $first} {$sites <= $last} {incr sites} {
+        set width [expr {$sites * $site}]
+        foreach rows $checks::tap_rows {
+            dict for {rule found} [taps::worst_distance template $width $rows rows_seen] {
+                if {[lindex $found 0] > [lindex [dict get $worst $rule] 0]} {
+                    dict set worst $rule [list {*}$found $width $rows]
+                }
+            }
+        }
+    }
+    set problems {}
+    dict for {rule found} $worst {
+        lassign $found distance row x width rows
+        lappend problems {*}[taps::rule_problem template $rule $width $rows \
+            [list $distance $row $x]]
+    }
+    return $problems
+}
+
+# The regular gap between two taps of a row must hold the widest cell
 proc tap_gap_problems {arrayName width} {
     upvar 1 $arrayName template
     if {![string is double -strict $width] || $width <= 0} {
@@ -239,6 +344,103 @@ proc tap_gap_problems {arrayName width} {
             (%.2f um wide)" $gap $cell $width]]
     }
     return {}
+}
+
+# Layers of a technology LEF with their statements, as a dictionary of
+# dictionaries. Returns a list of the problems found and the layers.
+proc checks::read_tech_layers {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set problems {}
+    set layers [dict create]
+    set layer ""
+    set number 0
+    foreach line $lines {
+        incr number
+        regsub {#.*} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {$layer eq ""} {
+            if {[llength $words] == 2 && [lindex $words 0] eq "LAYER"} {
+                set layer [lindex $words 1]
+                set start $number
+                set body ""
+            }
+            continue
+        }
+        if {$words eq [list END $layer]} {
+            set statements [dict create]
+
+            # Quoted property text may hold semicolons
+            regsub -all {"[^"]*"} $body {""} body
+            foreach statement [split $body \;] {
+                set words [regexp -all -inline {\S+} $statement]
+                if {[llength $words] && ![dict exists $statements [lindex $words 0]]} {
+                    dict set statements [lindex $words 0] [lrange $words 1 end]
+                }
+            }
+            dict set layers $layer $statements
+            set layer ""
+            continue
+        }
+        append body $line \n
+    }
+    if {$layer ne ""} {
+        lappend problems "the file ends inside LAYER $layer, opened on line $start"
+    }
+    list $problems $layers
+}
+
+# The template's tracks against the kit's technology LEF: direction, PITCH and
+# OFFSET of every routing layer that the template names
+proc kit_track_problems {arrayName techLef} {
+    upvar 1 $arrayName template
+    if {![file isfile $techLef]} {
+        return [list "$techLef does not exist"]
+    }
+    if {[catch {checks::read_tech_layers $techLef} parsed]} {
+        return [list "$techLef cannot be read: $parsed"]
+    }
+    lassign $parsed problems layers
+
+    foreach {kind direction axis} {htrack HORIZONTAL end vtrack VERTICAL 0} {
+        foreach layer $template(${kind}_layers) {
+            if {![dict exists $layers $layer]} {
+                lappend problems "layer $layer is missing"
+                continue
+            }
+            set statements [dict get $layers $layer]
+            foreach keyword {DIRECTION PITCH OFFSET} {
+                if {![dict exists $statements $keyword]} {
+                    lappend problems "layer $layer has no $keyword"
+                }
+            }
+            if {[dict exists $statements DIRECTION]
+                    && [dict get $statements DIRECTION] ne $direction} {
+                lappend problems "layer $layer runs\
+                    [dict get $statements DIRECTION], not $direction"
+            }
+
+            # One value, or x and y
+            foreach {keyword key} [list PITCH ${kind}_pitch OFFSET ${kind}_offset] {
+                if {![dict exists $statements $keyword]} {
+                    continue
+                }
+                set values [dict get $statements $keyword]
+                if {[llength $values] ni {1 2} || ![checks::numbers $values]} {
+                    lappend problems "$keyword of layer $layer is not one or two\
+                        numbers: '$values'"
+                } elseif {![checks::same [lindex $values $axis] $template($key)]} {
+                    lappend problems "$keyword of layer $layer is\
+                        [lindex $values $axis], the template's $key is $template($key)"
+                }
+            }
+        }
+    }
+
+    set name [file tail $techLef]
+    return [lmap problem $problems {string cat $name ": " $problem}]
 }
 
 # Reads one LEF file one statement a line, in the form Magic writes. Returns a
@@ -427,7 +629,9 @@ proc checks::numbers {values} {
 }
 
 # True when the rectangle holds a track intersection of a pin track with the
-# half width of a Metal1 wire to spare on every side
+# half width of a Metal1 wire to spare on every side. Vertical tracks on the
+# cell's sides are shared with the neighbour, so only those inside the cell
+# by that margin count.
 proc checks::covers_intersection {rect width arrayName} {
     upvar 1 $arrayName template
     variable metal1_width
@@ -441,10 +645,10 @@ proc checks::covers_intersection {rect width arrayName} {
         }
         for {set column 0} {1} {incr column} {
             set x [expr {$template(vtrack_offset) + $column * $template(vtrack_pitch)}]
-            if {$x > $width + $tolerance} {
+            if {$width - $x < $margin} {
                 break
             }
-            if {$x - $left >= $margin && $right - $x >= $margin} {
+            if {$x >= $margin && $x - $left >= $margin && $right - $x >= $margin} {
                 return 1
             }
         }
@@ -589,6 +793,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set root [file dirname [file dirname [file normalize [info script]]]]
     load_template [file join $root template.tcl] template
     set problems [template_problems template]
+    if {[info exists env(PDK_ROOT)]} {
+        lappend problems {*}[kit_track_problems template [file join $env(PDK_ROOT)\
+            ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
+    } else {
+        lappend problems "PDK_ROOT is not set, so the kit's tracks cannot be compared"
+    }
     foreach lefFile $argv {
         lappend problems {*}[lef_problems $lefFile template]
     }

@@ -33,16 +33,33 @@ test lef-height-not-row-height {a cell 3.77 um high does not fit the row} -body 
     mentions [case_problems height_not_row.lef] "*3.770 high, not the row height*"
 } -result 1
 
-test lef-pin-misses-track {a pin from x 0.33 to 0.60 reaches neither 0.24 nor 0.72} -body {
-    mentions [case_problems pin_misses_track.lef] "*pin A *no Metal1 RECT*"
-} -result 1
+test lef-pin-misses-track {a pin from x 0.57 to 0.87 reaches neither 0.48 nor 0.96} -body {
+    case_problems pin_misses_track.lef
+} -result {{pin_misses_track.lef: pin A of knv_case_1 has no Metal1 RECT that covers a track intersection by 0.08 um}}
 
-test lef-pin-covers-track {the same pin widened to 0.80 holds x 0.72 by 0.08} -body {
+test lef-pin-covers-track {the same pin widened to 1.04 holds x 0.96 by 0.08} -body {
     case_problems pin_covers_track.lef
 } -result {}
 
-test lef-pin-short-of-track {a pin from y 1.40 holds track 3 at 1.47 by only 0.07} -body {
+test lef-pin-side-short-of-track {widened to 1.03 it holds x 0.96 by only 0.07} -body {
+    mentions [case_problems pin_side_short_of_track.lef] "*pin A *no Metal1 RECT*"
+} -result 1
+
+test lef-pin-short-of-track {a pin from y 1.61 holds track 4 at 1.68 by only 0.07} -body {
     mentions [case_problems pin_short_of_track.lef] "*pin A *no Metal1 RECT*"
+} -result 1
+
+test lef-pin-bottom-at-margin {a pin from y 1.60 holds track 4 at 1.68 by 0.08} -body {
+    case_problems pin_bottom_at_margin.lef
+} -result {}
+
+test lef-pin-on-cell-side {pins whose only intersections lie on the cell's sides, x = 0 and x = 2.40} -body {
+    set problems [case_problems pin_on_cell_side.lef]
+    list [mentions $problems "*pin A *no Metal1 RECT*"] [mentions $problems "*pin Y *no Metal1 RECT*"]
+} -result {1 1}
+
+test lef-pin-on-track-1 {a pin on y = 0.42 only, where track 1 is not a pin track} -body {
+    mentions [case_problems pin_on_track_1.lef] "*pin A *no Metal1 RECT*"
 } -result 1
 
 test lef-wrong-site {a cell on another site} -body {
