@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797710371
+timestamp 1797716693
 << nwell >>
 rect -48 350 1296 834
 << nmos >>
@@ -10,11 +10,11 @@ rect 194 96 220 240
 rect 296 96 322 240
 rect 398 96 424 240
 rect 500 96 526 240
-rect 602 96 628 240
-rect 704 96 730 240
-rect 806 96 832 240
-rect 908 96 934 240
-rect 1112 96 1138 244
+rect 602 96 628 176
+rect 704 96 730 176
+rect 806 96 832 176
+rect 908 96 934 176
+rect 1112 96 1138 276
 << pmos >>
 rect 92 506 118 660
 rect 194 506 220 660
@@ -44,31 +44,32 @@ rect 322 110 344 142
 rect 376 110 398 142
 rect 322 96 398 110
 rect 424 96 500 240
-rect 526 142 602 240
+rect 526 176 588 240
+rect 526 142 602 176
 rect 526 110 548 142
 rect 580 110 602 142
 rect 526 96 602 110
-rect 628 226 704 240
-rect 628 194 650 226
-rect 682 194 704 226
-rect 628 96 704 194
-rect 730 142 806 240
+rect 628 142 704 176
+rect 628 110 650 142
+rect 682 110 704 142
+rect 628 96 704 110
+rect 730 142 806 176
 rect 730 110 752 142
 rect 784 110 806 142
 rect 730 96 806 110
-rect 832 226 908 240
-rect 832 194 854 226
-rect 886 194 908 226
-rect 832 96 908 194
-rect 934 142 1002 240
+rect 832 142 908 176
+rect 832 110 854 142
+rect 886 110 908 142
+rect 832 96 908 110
+rect 934 142 1002 176
 rect 934 110 956 142
 rect 988 110 1002 142
 rect 934 96 1002 110
-rect 1044 142 1112 244
+rect 1044 142 1112 276
 rect 1044 110 1058 142
 rect 1090 110 1112 142
 rect 1044 96 1112 110
-rect 1138 142 1206 244
+rect 1138 142 1206 276
 rect 1138 110 1160 142
 rect 1192 110 1206 142
 rect 1138 96 1206 110
@@ -120,9 +121,9 @@ rect 140 110 172 142
 rect 242 194 274 226
 rect 344 110 376 142
 rect 548 110 580 142
-rect 650 194 682 226
+rect 650 110 682 142
 rect 752 110 784 142
-rect 854 194 886 226
+rect 854 110 886 142
 rect 956 110 988 142
 rect 1058 110 1090 142
 rect 1160 110 1192 142
@@ -182,13 +183,13 @@ rect 279 264 339 278
 rect 296 240 322 264
 rect 398 240 424 348
 rect 500 240 526 432
-rect 602 240 628 432
+rect 602 176 628 432
 rect 704 408 730 422
 rect 687 394 747 408
 rect 687 362 701 394
 rect 733 362 747 394
 rect 687 348 747 362
-rect 704 240 730 348
+rect 704 176 730 348
 rect 806 324 832 422
 rect 908 324 934 422
 rect 1112 418 1138 436
@@ -204,9 +205,9 @@ rect 891 310 951 324
 rect 891 278 905 310
 rect 937 278 951 310
 rect 891 264 951 278
-rect 806 240 832 264
-rect 908 240 934 264
-rect 1112 244 1138 358
+rect 1112 276 1138 358
+rect 806 176 832 264
+rect 908 176 934 264
 rect 92 60 118 96
 rect 194 60 220 96
 rect 296 60 322 96
@@ -254,10 +255,13 @@ rect 274 520 284 552
 rect 334 520 344 552
 rect 376 520 956 552
 rect 988 520 998 552
+rect 1160 524 1200 588
+rect 1132 484 1200 524
 rect 181 446 191 478
 rect 223 446 497 478
 rect 529 446 597 478
-rect 629 446 641 478
+rect 629 446 884 478
+rect 844 400 884 446
 rect 1064 408 1124 418
 rect 79 362 89 394
 rect 121 362 395 394
@@ -265,33 +269,41 @@ rect 427 362 701 394
 rect 733 362 743 394
 rect 1064 368 1074 408
 rect 1114 368 1124 408
+rect 172 316 212 362
 rect 1064 358 1124 368
-rect 1160 310 1200 588
+rect 1160 310 1200 484
 rect 283 278 293 310
 rect 325 278 803 310
 rect 835 278 845 310
 rect 895 278 905 310
 rect 937 278 1200 310
+rect 460 232 500 278
 rect 28 194 38 226
 rect 70 194 242 226
 rect 274 194 284 226
-rect 640 194 650 226
-rect 682 194 854 226
-rect 886 194 896 226
+rect 640 194 896 226
 rect 330 146 390 158
 rect 130 110 140 142
 rect 172 110 182 142
 rect 130 44 182 110
 rect 330 106 340 146
 rect 380 106 390 146
-rect 942 146 1002 158
+rect 640 142 692 194
+rect 844 142 896 194
 rect 330 90 390 106
 rect 538 110 548 142
 rect 580 110 590 142
 rect 538 44 590 110
+rect 640 110 650 142
+rect 682 110 692 142
+rect 640 100 692 110
 rect 742 110 752 142
 rect 784 110 794 142
 rect 742 44 794 110
+rect 844 110 854 142
+rect 886 110 896 142
+rect 844 100 896 110
+rect 942 146 1002 158
 rect 942 106 952 146
 rect 992 106 1002 146
 rect 1160 142 1200 278
@@ -352,4 +364,5 @@ port 6 nsew ground bidirectional
 flabel metal2 340 200 380 240 0 FreeSans 160 0 0 0 Z
 << properties >>
 string FIXED_BBOX 0 0 1248 756
+string MASKHINTS_PSD -14 352 1262 720 -14 -36 1262 36
 << end >>
