@@ -29,7 +29,7 @@ endif
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
 
-.PHONY: all views lef test suite signoff clean
+.PHONY: all views lef test suite signoff th23-sizing clean
 
 all: views lef
 
@@ -55,9 +55,11 @@ lef: views
 	    cp $$built lef/.$$name.tmp && mv lef/.$$name.tmp lef/$$name || { rm -f lef/.$$name.tmp; exit 1; }; \
 	done
 
-# Sign-off runs even when the suite fails, so both verdicts are printed
+# The sizing bench and sign-off run even when an earlier step fails, so every
+# verdict is printed
 test: views
 	@status=0; tclsh tests/all.tcl || status=$$?; \
+	$(MAKE) --no-print-directory th23-sizing || status=$$?; \
 	signoff run signoff/knevra.toml || status=$$?; \
 	exit $$status
 
@@ -66,6 +68,11 @@ suite:
 
 signoff: views
 	signoff run signoff/knevra.toml
+
+# knv_th23_1 sizing bench on the extracted cell
+th23-sizing:
+	signoff extract signoff/knevra.toml knv_th23_1
+	tclsh bench/th23_sizing.tcl
 
 clean:
 	rm -rf $(BUILD)
