@@ -13,6 +13,7 @@ namespace eval th23 {
     variable deck [file join $root bench th23_sizing.sp]
     variable spec [file join $root signoff knevra.limits.toml]
     variable default_netlist [file join $root build extracted knv_th23_1.spice]
+    variable pending [file join $root signoff pending]
     variable run_base [file join $root build bench th23_sizing]
 
     # Measures of the deck
@@ -426,8 +427,68 @@ proc th23::report {records} {
     list [join [lmap line $lines {string trimright $line}] \n] $misses
 }
 
+# Key of a miss in signoff/pending, bench:th23_sizing:CORNER:WHAT
+proc th23::miss_key {miss} {
+    if {![regexp {^(\S+): (.*)$} $miss -> corner rest]} {
+        error "miss '$miss' names no corner"
+    }
+    switch -regexp -matchvar match -- $rest {
+        {^worst (rise|fall) } { set what [lindex $match 1] }
+        {^(hold[01]_[abc]) leaves } { set what [lindex $match 1] }
+        {^(hold[01]_[abc]) flips } { set what [lindex $match 1]_flip }
+        {^(\w+) is .* not a positive delay$} { set what [lindex $match 1] }
+        default { set what run }
+    }
+    return bench:th23_sizing:$corner:$what
+}
+
+# Rows of signoff/pending for this bench, as a dict of key and reason
+proc th23::pending_rows {path} {
+    if {![file isfile $path]} {
+        error "the pending list $path does not exist"
+    }
+    set rows [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {![string match bench:th23_sizing:* $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path line $number: '$line' gives no reason"
+        }
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+# Misses listed in signoff/pending stay open, and a listed row that no
+# longer misses is a failure, so the list stays true
+proc th23::verdict {misses rows} {
+    set open {}
+    set failures {}
+    set missed [dict create]
+    foreach miss $misses {
+        set key [miss_key $miss]
+        dict set missed $key 1
+        if {[dict exists $rows $key]} {
+            lappend open "$miss \[open: [dict get $rows $key]\]"
+        } else {
+            lappend failures $miss
+        }
+    }
+    dict for {key reason} $rows {
+        if {![dict exists $missed $key]} {
+            lappend failures "$key is listed in signoff/pending but met"
+        }
+    }
+    list $open $failures
+}
+
 proc th23::main {arguments} {
     variable spec
+    variable pending
     variable default_netlist
     variable run_base
     variable delay_corner
@@ -440,6 +501,7 @@ proc th23::main {arguments} {
     puts "knv_th23_1 sizing bench on $netlist\n"
 
     try {
+        set rows [pending_rows $pending]
         set corners [corners $spec]
         set names [lmap corner $corners {dict get $corner name}]
         if {$delay_corner ni $names} {
@@ -453,9 +515,20 @@ proc th23::main {arguments} {
 
     lassign [report $records] text misses
     puts $text
-    if {[llength $misses]} {
-        puts "th23_sizing: FAIL, [llength $misses] misses"
+    lassign [verdict $misses $rows] open failures
+    foreach line $open {
+        puts "OPEN $line"
+    }
+    foreach line $failures {
+        puts "FAIL $line"
+    }
+    if {[llength $failures]} {
+        puts "th23_sizing: FAIL, [llength $failures] failures, [llength $open] open"
         return 1
+    }
+    if {[llength $open]} {
+        puts "th23_sizing: OPEN, [llength $open] misses on signoff/pending"
+        return 0
     }
     puts "th23_sizing: PASS"
     return 0

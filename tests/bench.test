@@ -358,4 +358,43 @@ test bench-standin {the deck and the driver's procs on the stand-in at the typic
     file delete -force $folder
 } -result {{} {} {{typ_1p20V_25C: hold0_a leaves Z 8.333333% of VDD from its rail, over 5%} {typ_1p20V_25C: hold0_b leaves Z 8.333333% of VDD from its rail, over 5%} {typ_1p20V_25C: hold0_c leaves Z 8.333333% of VDD from its rail, over 5%}}}
 
+# Misses on the pending list
+set bench_fall_miss {typ_1p20V_25C: worst fall 215.1889 ps (fall_b_3) is over 157 ps}
+
+test bench-key-of-each-miss {each kind of miss has its own key} -body {
+    lmap miss [list $bench_fall_miss \
+                   {typ_1p20V_25C: worst rise 132.2 ps (rise_b_a) is over 132 ps} \
+                   {slow_1p08V_125C: hold0_a leaves Z 5.01% of VDD from its rail, over 5%} \
+                   {fast_1p32V_m40C: hold0_a flips Y to 0.7 V} \
+                   {typ_1p20V_25C: rise_a_c is -1e-11 s, not a positive delay} \
+                   {slow_1p08V_125C: ngspice exited with status 1}] {
+        th23::miss_key $miss
+    }
+} -result {bench:th23_sizing:typ_1p20V_25C:fall bench:th23_sizing:typ_1p20V_25C:rise bench:th23_sizing:slow_1p08V_125C:hold0_a bench:th23_sizing:fast_1p32V_m40C:hold0_a_flip bench:th23_sizing:typ_1p20V_25C:rise_a_c bench:th23_sizing:slow_1p08V_125C:run}
+
+test bench-pending-rows {only the bench's own rows are read} -body {
+    th23::pending_rows [file join $bench_cases pending_fall.txt]
+} -result {bench:th23_sizing:typ_1p20V_25C:fall {the 13-site cell falls too slowly}}
+
+test bench-pending-listed-miss-open {a listed miss stays open and does not fail} -body {
+    th23::verdict [list $bench_fall_miss] [th23::pending_rows [file join $bench_cases pending_fall.txt]]
+} -result [list [list "$bench_fall_miss \[open: the 13-site cell falls too slowly\]"] {}]
+
+test bench-pending-unlisted-miss-fails {a miss that is not listed fails} -body {
+    lindex [th23::verdict [list $bench_fall_miss {typ_1p20V_25C: worst rise 132.2 ps (rise_b_a) is over 132 ps}] \
+        [th23::pending_rows [file join $bench_cases pending_fall.txt]]] 1
+} -result {{typ_1p20V_25C: worst rise 132.2 ps (rise_b_a) is over 132 ps}}
+
+test bench-pending-met-row-fails {a listed row whose figure is met fails, so the list stays true} -body {
+    th23::verdict {} [th23::pending_rows [file join $bench_cases pending_fall.txt]]
+} -result {{} {{bench:th23_sizing:typ_1p20V_25C:fall is listed in signoff/pending but met}}}
+
+test bench-pending-no-reason {a row without its reason cannot be read} -body {
+    th23::pending_rows [file join $bench_cases pending_no_reason.txt]
+} -returnCodes error -match glob -result "*line 1: *gives no reason"
+
+test bench-pending-missing {a pending list that does not exist cannot be read} -body {
+    th23::pending_rows [file join $bench_cases no_such_pending.txt]
+} -returnCodes error -match glob -result "*does not exist"
+
 cleanupTests

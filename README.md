@@ -25,13 +25,16 @@ The EDA tools and `signoff` are not served by Debian here, so `.ci/run` only che
 
 ```
 make            # every view (GDS, LEF, extraction) from source
-make test       # the tcltest suite, then signoff run signoff/knevra.toml
+make test       # the tcltest suite, the sizing bench, then signoff run signoff/knevra.toml
 make signoff    # sign-off alone
+make th23-sizing  # the sizing bench of knv_th23_1 on the netlist of signoff extract
 ```
 
 `make` stops before any Magic run when `PDK_ROOT` or the kit is missing, and a failed build never replaces a committed view in `lef/`.
 
 The suite ends with a line `N passed, N failed` and exits non-zero on any failure. A test that fails and is kept as a case is listed in `tests/misses` with its reason. The runner reports it and does not fail on it, but fails once it passes, so the list stays true.
+
+The sizing bench judges knv_th23_1's delays and hold margin against the targets in `doc/cells.md`. A miss whose row `bench:th23_sizing:CORNER:WHAT` stands in `signoff/pending` is printed as open, and a listed row that is met fails, as in the suite.
 
 `signoff` is the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, and every one of them is on the pending list `signoff/pending`.
 
