@@ -1,8 +1,9 @@
 Design review
 =============
 
-The nine findings below are those of "Design review of the architecture",
-which examined the plan before any cell was drawn, and keep its numbers. Each
+The findings below are those of "Design review of the architecture" and
+keep its numbers. Findings 1 to 9 came from the review of the plan before any
+cell was drawn, and findings 12 to 16 from runs on the first drawn cells. Each
 row gives the failing case, the severity that the review gave it, the fix, and
 the test or run that covers it, with the later part that brings that test
 where it is not built yet.
@@ -44,10 +45,11 @@ where it is not built yet.
      - The register carries a knv_tap_1 at mid-width. Taps are placed in a
        checkerboard with a spacing of 55.68 µm (116 sites) in each row, and the bit-slice
        pitch is the register width rounded up to whole sites.
-     - The tap arrangement test in ``tests/template.test``, which checks the
-       20 µm bound of rules LU.a and LU.b at a spacing of 55.68 µm, and the
-       register's own layout. The test that the gap holds the register
-       comes with knv_regtmr_1.
+     - The tap arrangement tests in ``tests/taps.test``, which check the
+       20 µm bound of rules LU.a and LU.b at a spacing of 55.68 µm for every
+       core width, and count the places that hold a 51 µm cell. The
+       register's own taps and the test that the gap holds it come with
+       knv_regtmr_1.
    * - 4
      - OpenSTA writes a zero delay on each arc that it disables to break a
        handshake loop, among them the completion tree's root that drives the
@@ -100,8 +102,53 @@ where it is not built yet.
      - minor
      - The template states seven usable tracks, and pins use tracks 1 to 7
        only.
-     - The tests in ``tests/template.test`` and ``tests/lef.test`` that check
-       every pin against tracks 1 to 7. These run now.
+     - Replaced by finding 16, since the template now takes the kit's grid.
+   * - 12
+     - Magic derived pSD from the p diffusion alone, so beside the kit's
+       cells pSD.b failed in 30 places at knv_th23_1's sides, and pSD.k
+       failed where a kit fill's pSD strip under VSS stood alone.
+     - serious
+     - Every cell carries the kit's two pSD bands (y = 1.76 to 3.60 µm and
+       −0.18 to 0.18 µm, 0.07 µm past each side) as ``MASKHINTS_PSD``, and
+       ``abuts`` names sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1,
+       sg13g2_dfrbp_1 and sg13g2_fill_1.
+     - ``signoff``'s abutment check with those five kit cells in every
+       flip, and the ``cells-psd-*`` tests in ``tests/cells.test``, which
+       compare each cell's bands with the template.
+   * - 13
+     - Our tracks lay half a pitch off the kit's grid (OFFSET 0 in its
+       technology LEF), so in a block routed with the kit's cells every pin
+       of ours was off track.
+     - serious
+     - The template takes the kit's grid, y = 0.42 k µm and x = 0.48 k µm.
+     - ``template-kit-tracks`` in ``tests/template.test``, which reads the
+       kit's technology LEF, and the pin tests of ``tests/lef.test``, among
+       them ``lef-committed-cells`` on the committed LEF.
+   * - 14
+     - ``tapcell -distance`` is half the in-row spacing in checkerboard
+       mode, and no tap stood at the row ends, so the core's edge was about
+       31.6 µm from a tie.
+     - serious
+     - The block script places the taps itself (``tap_method place``), with
+       knv_tap_1 at both ends of every row, and the tap model counts each
+       tie only where its well reaches.
+     - ``tests/taps.test``, for example ``taps-worst-committed-sweep``,
+       ``taps-spacing-past-limit`` and ``taps-three-rows``.
+   * - 15
+     - In checkerboard mode ``tapcell`` puts a tap every 27.84 µm into the
+       first and last rows, so no register fits there.
+     - serious
+     - The same placement by the block script, with the in-row spacing in
+       every row.
+     - ``taps-places-113-um`` and the other ``taps-places-*`` tests, which
+       count the places in each row that hold a 51 µm cell.
+   * - 16
+     - A Via1 pad on the tracks at y = 0.42 µm and 3.36 µm sits 0.095 µm
+       from a rail, under Metal1's 0.18 µm spacing.
+     - moderate
+     - Pins use the six tracks from y = 0.84 µm to 2.94 µm.
+     - ``template-pin-track-1``, ``template-pin-track-8``,
+       ``template-rail-too-near-pin-track`` and ``lef-pin-on-track-1``.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -1,6 +1,6 @@
 # Cells
 
-Every cell is a Magic layout in `cells/CELL.mag` on the template's site, with a SPICE schematic beside it in `cells/CELL.spice`. The schematic is written by hand and never taken from the layout, so LVS compares two independent descriptions. Gate cells are tapless. The rails, the NWell and the rules that keep derived pSD clean at a cell's sides are those of `doc/template.md`.
+Every cell is a Magic layout in `cells/CELL.mag` on the template's site, with a SPICE schematic beside it in `cells/CELL.spice`. The schematic is written by hand and never taken from the layout, so LVS compares two independent descriptions. Gate cells are tapless. The rails, the NWell, the two pSD bands and the track grid are those of `doc/template.md`, which are the kit's. The abutment check places every cell beside five kit cells in every flip.
 
 ## knv_th23_1
 
@@ -9,23 +9,56 @@ TH23 asserts Y once two of A, B and C are asserted and keeps it asserted until a
 | Network | Transistors | Type | W (µm) | Conducts when |
 |---|---|---|---|---|
 | set | XS_A, XS_B1, XS_C1, XS_B2, XS_C2 | sg13_lv_nmos | 0.72 | two inputs are asserted (A·(B+C) + B·C) |
-| hold1 | XH1_Y in series with XH1_A, XH1_B, XH1_C in parallel | sg13_lv_nmos | 0.72 | Y is high and any input is asserted |
-| reset | XR_A, XR_B, XR_C in series | sg13_lv_pmos | 1.19, 1.19, 0.77 | every input is de-asserted |
+| hold1 | XH1_Y in series with XH1_A, XH1_B, XH1_C in parallel | sg13_lv_nmos | 0.40 | Y is high and any input is asserted |
+| reset | XR_A, XR_B, XR_C in series, XR_A at VDD | sg13_lv_pmos | 1.19, 1.19, 0.77 | every input is de-asserted |
 | hold0 | XH0_Y in series with XH0_A·(XH0_B1 ‖ XH0_C1) ‖ XH0_B2·XH0_C2 | sg13_lv_pmos | 1.19 for XH0_Y, 0.77 for the rest | Y is low and fewer than two inputs are asserted |
-| inverter | XI_N, XI_P | NMOS and PMOS | 0.74, 1.12 | Y = !Z |
+| inverter | XI_N, XI_P | NMOS and PMOS | 0.90, 1.12 | Y = !Z |
 
-Every length is 0.13 µm. Exactly one network drives Z in every reachable state, so the gate keeps its state for any time. The reset stack is the slow path of the gate, so XR_A and XR_B are widened wherever the contacts of C leave room.
+Every length is 0.13 µm. Exactly one network drives Z in every reachable state, so the gate keeps its state for any time.
 
-Both networks of each type share one diffusion strip with no break, in the column order B C A B C C B A Y, followed by the inverter on a diffusion of its own. The NMOS strip reads n1 VSS n1 Z n2 VSS n3 VSS n3 Z and the PMOS strip p4 Z p4 p3 p5 Z p2 p1 VDD p3, so each column's poly gates one NMOS and one PMOS.
+Both networks of each type share one diffusion strip with no break, in the column order B C A B C C B A Y, followed by the inverter on a diffusion of its own. The NMOS strip reads n1 VSS n1 Z n2 VSS n3 VSS n3 Z and the PMOS strip p4 Z p4 p3 p5 Z p2 p1 VDD p3, so each column's poly gates one NMOS and one PMOS. The hold1 devices take the lower 0.40 µm of the NMOS strip, so n3 is contacted at the level of VSS and reaches its strap above the strip with a Metal1 stub at each contact.
 
 | Net | Layer |
 |---|---|
-| A, B, C | a Metal1 row each in the channel between the strips (y = 1.47, 1.89 and 2.31 µm), which is also the pin |
+| A, B, C | a Metal1 row each in the channel between the strips (y = 1.47, 1.89 and 2.31 µm), with a tab that takes the pin onto a track intersection |
 | Y | the inverter's drains joined on Metal1, with a row at y = 1.47 µm back to the XH1_Y and XH0_Y gates |
-| n1, n3, p3, p4 | Metal1 straps over their strips |
+| n1, n3, p3, p4 | Metal1 straps over or beside their strips |
 | Z | Metal2, labelled `Z` in the top cell, so a bench reaches it as `xdut.Z` in the extracted netlist |
 
-Z joins contacts in both strips across the straps and the three input rows, so it runs on Metal2, the only Metal2 in the cell. The LEF shows it as an obstruction. It crosses the pin rows only at x = 1.70 to 1.90 µm and 5.37 to 5.57 µm, so every pin row keeps track intersections away from it.
+Each pin covers one intersection of the kit's grid with at least 0.10 µm to spare.
+
+| Pin | Intersection (x, y in µm) | Shape that holds it |
+|---|---|---|
+| A | 2.40, 1.26 | tab below the A row, x = 2.30 to 2.50 µm |
+| B | 0.96, 1.68 | tab below the B row, x = 0.86 to 1.06 µm |
+| C | 4.32, 2.10 | the C row lengthened to x = 4.42 µm and a tab below its end |
+| Y | 5.76, 2.52 | the Y strip widened to x = 5.66 µm between y = 2.42 and 2.62 µm |
+
+Z joins contacts in both strips across the straps and the three input rows, so it runs on Metal2, the only Metal2 in the cell. The LEF shows it as an obstruction. It crosses the channel only at x = 1.70 to 1.90 µm and 5.37 to 5.57 µm, clear of the four pin intersections.
+
+### Speed and hold margin
+
+The sizing bench `bench/th23_sizing.sp` measures every arc of the extracted cell with a 20 ps ramp and 5 fF, and Z in each of the six hold states while 5 µA are pushed against its held level for 5 ns. `make th23-sizing` runs it on the netlist of `signoff extract` at the three corners. The targets are the smallest kit composition with the same function (2 × sg13g2_nor2_1 + sg13g2_a22oi_1 + sg13g2_o21ai_1, 173 ps rise and 157 ps fall), our own 132 ps rise before resizing, and Z within 5% of its rail at every corner. The figures below come from that run on commit 29ac156.
+
+| Corner | Worst rise (ps) | Worst fall (ps) | Z from its rail, worst state |
+|---|---|---|---|
+| typ_1p20V_25C | 131.0 (B after A) | 215.2 (B last) | 2.79% (hold0, A asserted) |
+| slow_1p08V_125C | 210.3 | 336.8 | 4.63% |
+| fast_1p32V_m40C | 90.4 | 139.4 | 1.67% |
+
+The rise and the hold margin meet their targets, and the fall misses 157 ps by 58 ps. Before resizing the fall was 242.6 ps. In the schematic sweep below, the narrower hold1 devices, which load Z less, took about 20 ps, and the wider inverter NMOS, which pulls Y down sooner, about 9 ps.
+
+The fall is slow because Z rises through three PMOS in series, and in this column order XR_C, the device next to Z, is 0.77 µm wide, since the poly contact of C sits under it. Neither the reset stack's order nor a second finger fits the 13-site strip. We ran a sweep of schematics with estimated junction and wiring capacitance through the same deck, outside the repository (its generator is not committed). Its capacitance was set a little above the value at which the 13-site schematic gave 130 ps and 240 ps against the extracted 132 ps and 243 ps. It put the following sizes at 124 ps rise and 136 ps fall, with Z at 4.50% in hold0 and 3.93% in hold1 at the slow corner.
+
+| Network | W (µm) |
+|---|---|
+| set | 0.85 |
+| hold1 | 0.30 |
+| reset, from VDD | XR_A 2 × 1.24, XR_C 2 × 1.24, XR_B 1.24 (B next to Z) |
+| hold0 | 1.19 for XH0_Y, 0.80 for the rest |
+| inverter | 1.00 NMOS, 0.90 PMOS |
+
+Those sizes need twelve poly columns and about 15 sites. With only XR_A in two fingers (about 14 sites) the same sweep gave 154 to 159 ps, too close to the target. That layout is not drawn yet, so the fall stays on the pending list.
 
 ## knv_tap_1
 
@@ -33,4 +66,8 @@ Two sites wide. An N+ diffusion under VDD ties the NWell, and a P+ diffusion und
 
 ## knv_fill_1, knv_fill_2, knv_fill_4
 
-Rails and NWell only, one, two and four sites wide. The NWell reaches 0.24 µm past each side as in every cell, so a single fill site never leaves a well narrower than rule NW.a allows.
+Rails, NWell and the two pSD bands only, one, two and four sites wide. The NWell reaches 0.24 µm past each side as in every cell, so a single fill site never leaves a well narrower than rule NW.a allows.
+
+## Mixed blocks
+
+A read-out chip places our cells and sg13g2_stdcell cells in one block. Both libraries share the row height, the rails, the well and implant edges and the kit's track grid, so OpenROAD routes the block on the grid that `make_tracks` takes from the kit's technology LEF, and our pins lie on its intersections as the kit's do. The sites differ on purpose. Every kit cell carries its own ties, but ours are tapless, so a row of `KnevraSite` still needs knv_tap_1 where the template places it (at both row ends and at the in-row spacing, offset by half in alternate rows), even when kit cells stand in the same row. A row of the kit's `CoreSite` never receives one of our cells.
