@@ -392,15 +392,23 @@ proc checks::read_tech_layers {path} {
     list $problems $layers
 }
 
+# Result of a reader on a file, or an error that names the file
+proc checks::read_with {reader path} {
+    if {![file isfile $path]} {
+        error "$path does not exist"
+    }
+    if {[catch {$reader $path} parsed]} {
+        error "$path cannot be read: $parsed"
+    }
+    return $parsed
+}
+
 # The template's tracks against the kit's technology LEF: direction, PITCH and
 # OFFSET of every routing layer that the template names
 proc kit_track_problems {arrayName techLef} {
     upvar 1 $arrayName template
-    if {![file isfile $techLef]} {
-        return [list "$techLef does not exist"]
-    }
-    if {[catch {checks::read_tech_layers $techLef} parsed]} {
-        return [list "$techLef cannot be read: $parsed"]
+    if {[catch {checks::read_with checks::read_tech_layers $techLef} parsed]} {
+        return [list $parsed]
     }
     lassign $parsed problems layers
 
@@ -765,11 +773,8 @@ proc checks::macro_problems {lefName macro arrayName} {
 
 proc lef_problems {lefFile arrayName} {
     upvar 1 $arrayName template
-    if {![file isfile $lefFile]} {
-        return [list "$lefFile does not exist"]
-    }
-    if {[catch {checks::read_lef $lefFile} parsed]} {
-        return [list "$lefFile cannot be read: $parsed"]
+    if {[catch {checks::read_with checks::read_lef $lefFile} parsed]} {
+        return [list $parsed]
     }
     lassign $parsed problems contents
     array set lef $contents
