@@ -338,8 +338,10 @@ proc tap_gap_problems {arrayName width} {
         return [list "gap cell width '$width' is not a positive number"]
     }
     set cell [expr {$template(gap_cell) eq "" ? "the gap cell" : $template(gap_cell)}]
-    set gap [expr {$template(tap_spacing) - $template(tap_cell_width)}]
-    if {![checks::at_least $gap $width]} {
+    set spacing $template(tap_spacing)
+    set tap $template(tap_cell_width)
+    set gap [expr {$spacing - $tap}]
+    if {[taps::places [list 0 $spacing] $tap [expr {$spacing + $tap}] $width] < 1} {
         return [list [format "the %.2f um gap between taps cannot hold %s\
             (%.2f um wide)" $gap $cell $width]]
     }

@@ -37,6 +37,14 @@ test template-tap-gap-too-narrow {a cell wider than the gap between taps is repo
     mentions [tap_gap_problems template 55.05] "*gap between taps*"
 } -result 1
 
+test template-tap-gap-at-limit {a cell exactly as wide as the 54.72 um gap fits} -body {
+    tap_gap_problems template 54.72
+} -result {}
+
+test template-tap-gap-past-limit {a cell 0.01 um wider than the gap is reported} -body {
+    mentions [tap_gap_problems template 54.73] "*54.72 um gap between taps*"
+} -result 1
+
 test template-tap-gap-garbled-width {a gap cell width that is not a number} -body {
     mentions [tap_gap_problems template 5l.0] "*not a positive number*"
 } -result 1
