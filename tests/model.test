@@ -1,0 +1,110 @@
+# Reference model: next state, stable and hold states, walks and arcs
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model ncl.tcl]
+
+# Next state of TH23
+test model-th23-next-1 {TH23 sets on two inputs and keeps Y on one} -body {
+    list [ncl::next knv_th23_1 {1 1 0} 0] [ncl::next knv_th23_1 {1 0 0} 1] \
+        [ncl::next knv_th23_1 {1 0 0} 0] [ncl::next knv_th23_1 {0 0 0} 1]
+} -result {1 1 0 0}
+
+test model-th23-states-1 {TH23 has 11 stable states and 6 hold states} -body {
+    list [llength [ncl::states knv_th23_1]] [ncl::hold_states knv_th23_1]
+} -result {11 {{{0 0 1} 0} {{0 0 1} 1} {{0 1 0} 0} {{0 1 0} 1} {{1 0 0} 0} {{1 0 0} 1}}}
+
+# Arcs and side states, as the plan counts them for TH23
+test model-th23-arcs-1 {TH23 has 6 rising and 3 falling side states} -body {
+    set counts {rise 0 fall 0}
+    foreach arc [ncl::arcs knv_th23_1] {
+        dict incr counts [dict get $arc output_edge] [llength [dict get $arc sides]]
+    }
+    set counts
+} -result {rise 6 fall 3}
+
+test model-th23-arcs-2 {A falls Y only with B and C low and Y high} -body {
+    foreach arc [ncl::arcs knv_th23_1] {
+        if {[dict get $arc pin] eq "A" && [dict get $arc output_edge] eq "fall"} {
+            return [dict get $arc sides]
+        }
+    }
+} -result {{side {B 0 C 0} vector {1 0 0} output 1}}
+
+# Walks: every step follows from the one before
+test model-th23-walks-1 {each walk starts from all inputs low and changes one input a step} -body {
+    set problems {}
+    foreach walk [ncl::walks knv_th23_1] {
+        lassign [lindex $walk 0] vector output
+        if {$vector ne {0 0 0} || $output != 0} {
+            lappend problems "start $vector $output"
+        }
+        foreach step [lrange $walk 1 end] {
+            lassign $step next expected
+            set flips 0
+            foreach a $vector b $next {
+                incr flips [expr {$a != $b}]
+            }
+            if {$flips != 1 || [ncl::next knv_th23_1 $next $output] != $expected} {
+                lappend problems "$vector $output to $next $expected"
+            }
+            lassign $step vector output
+        }
+    }
+    set problems
+} -result {}
+
+test model-th23-walks-2 {33 edge walks and 36 orders} -body {
+    llength [ncl::walks knv_th23_1]
+} -result 69
+
+test model-reach-1 {Y high with A alone is reached through two asserted inputs} -body {
+    ncl::reach knv_th23_1 {1 0 0} 1
+} -result {{0 0 0} {1 0 0} {1 1 0} {1 0 0}}
+
+# Reset and weights, on cells defined here only
+test model-reset-1 {a reset input forces Y low and has a falling arc} -setup {
+    ncl::define test_th22n -inputs {A B} -threshold 2 -reset RST
+} -body {
+    set arcs {}
+    foreach arc [ncl::arcs test_th22n] {
+        if {[dict get $arc pin] eq "RST"} {
+            lappend arcs [dict get $arc input_edge] [dict get $arc output_edge] [dict get $arc sense]
+        }
+    }
+    list [ncl::next test_th22n {1 1 1} 1] $arcs
+} -result {0 {fall rise negative_unate rise fall negative_unate}}
+
+test model-weights-1 {weight 2 on A: A and one more input set TH34W2} -setup {
+    ncl::define test_th34w2 -inputs {A B C D} -weights {2 1 1 1} -threshold 3
+} -body {
+    list [ncl::next test_th34w2 {1 1 0 0} 0] [ncl::next test_th34w2 {1 0 0 0} 0] \
+        [llength [ncl::hold_states test_th34w2]]
+} -result {1 0 14}
+
+test model-majority-1 {a majority gate has no state and no hold states} -setup {
+    ncl::define test_maj3 -kind majority -inputs {A B C} -threshold 2
+} -body {
+    list [ncl::next test_maj3 {1 0 0} 1] [llength [ncl::hold_states test_maj3]]
+} -result {0 0}
+
+# Bad definitions and inputs
+test model-bad-1 {a threshold above the total weight fails} -body {
+    ncl::define test_bad -inputs {A B} -threshold 3
+} -returnCodes error -match glob -result {*threshold 3 is outside 1 to 2}
+
+test model-bad-2 {a vector of the wrong width fails} -body {
+    ncl::next knv_th23_1 {1 0} 0
+} -returnCodes error -match glob -result {*takes 3 inputs*}
+
+test model-bad-3 {an unknown cell fails} -body {
+    ncl::arcs knv_nokit_1
+} -returnCodes error -result {ncl: no model of knv_nokit_1}
+
+test model-bad-4 {an unstable state cannot be reached} -body {
+    ncl::reach knv_th23_1 {1 1 0} 0
+} -returnCodes error -match glob -result {*is not stable}
+
+cleanupTests
