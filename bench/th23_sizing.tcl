@@ -27,65 +27,7 @@ namespace eval th23 {
     unset state
 }
 
-# Corners of the specification, each a dict of name, process, vdd and temp
-proc th23::corners {path} {
-    if {![file isfile $path]} {
-        error "the specification $path does not exist"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set corners {}
-    set corner {}
-    set number 0
-    foreach line [concat $lines {{[end]}}] {
-        incr number
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[string index $line 0] eq "\["} {
-            if {[dict size $corner]} {
-                lappend corners [check_corner $path $corner]
-            }
-            set corner [expr {$line eq {[[corner]]} ? [dict create line $number] : {}}]
-            continue
-        }
-        if {![dict size $corner] || $line eq ""} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            error "$path line $number: '$line' is not key = value"
-        }
-        dict set corner $key $value
-    }
-    if {![llength $corners]} {
-        error "$path has no \[\[corner\]\] table"
-    }
-    return $corners
-}
-
-proc th23::check_corner {path corner} {
-    set where "$path: the corner at line [dict get $corner line]"
-    set patterns {
-        name    {^"(\w+)"$}
-        process {^"([a-z]+)"$}
-        vdd     {^([0-9]+(?:\.[0-9]+)?)$}
-        temp    {^(-?[0-9]+(?:\.[0-9]+)?)$}
-    }
-    set checked [dict create]
-    dict for {key pattern} $patterns {
-        if {![dict exists $corner $key]} {
-            error "$where has no $key"
-        }
-        if {![regexp $pattern [dict get $corner $key] -> value]} {
-            error "$where has $key = [dict get $corner $key], which cannot be read"
-        }
-        dict set checked $key $value
-    }
-    if {[dict get $checked vdd] <= 0} {
-        error "$where has vdd = [dict get $checked vdd]"
-    }
-    return $checked
-}
+source [file join $th23::root flow corners.tcl]
 
 # Running
 
@@ -502,7 +444,7 @@ proc th23::main {arguments} {
 
     try {
         set rows [pending_rows $pending]
-        set corners [corners $spec]
+        set corners [corners::read $spec]
         set names [lmap corner $corners {dict get $corner name}]
         if {$delay_corner ni $names} {
             error "the specification has no corner $delay_corner, where the delays are judged"

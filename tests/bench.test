@@ -70,15 +70,15 @@ proc bench_run {folder netlist {path_first {}}} {
 
 # Specification
 test bench-spec-corners {the specification's three corners} -body {
-    th23::corners [file join $root signoff knevra.limits.toml]
+    corners::read [file join $root signoff knevra.limits.toml]
 } -result [list $bench_typ $bench_slow $bench_fast]
 
 test bench-spec-no-vdd {a corner without vdd} -body {
-    th23::corners [file join $bench_cases spec_no_vdd.toml]
+    corners::read [file join $bench_cases spec_no_vdd.toml]
 } -returnCodes error -match glob -result "*spec_no_vdd.toml: the corner at line 11 has no vdd"
 
 test bench-spec-missing {a specification that does not exist} -body {
-    th23::corners [file join $bench_cases no_such_spec.toml]
+    corners::read [file join $bench_cases no_such_spec.toml]
 } -returnCodes error -match glob -result "the specification *no_such_spec.toml does not exist"
 
 # Reading the log

@@ -1,0 +1,5 @@
+# A configuration without a cells list
+name = "knevra"
+
+[library]
+layout = "cells/{cell}.mag"
