@@ -1,0 +1,350 @@
+# Verilog writer: specify delays, and every walk of the model in Icarus
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow liberty.tcl]
+source [file join $root flow verilog.tcl]
+
+set verilog_cases [file join $root tests cases liberty]
+set verilog_folders 0
+
+proc verilog_folder {} {
+    set base /tmp
+    if {[info exists ::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    set folder [file join $base knevra_verilog_[pid]_[incr ::verilog_folders]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc verilog_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc verilog_save {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc verilog_replace {text old new} {
+    set first [string first $old $text]
+    if {$first < 0 || [string first $old $text [expr {$first + 1}]] >= 0} {
+        error "'$old' is not in the text exactly once"
+    }
+    string replace $text $first [expr {$first + [string length $old] - 1}] $new
+}
+
+# Delays of each pin's specify line, as a dict pin -> {rise fall}
+proc verilog_specify {text cell} {
+    if {![regexp "module $cell \\(.*?endmodule" $text module]} {
+        error "no module $cell"
+    }
+    set delays [dict create]
+    foreach {line pin rise fall} [regexp -all -inline {\((\w+) => Y\) = \(([^,]+), ([^)]+)\);} $module] {
+        dict set delays $pin [list $rise $fall]
+    }
+    return $delays
+}
+
+# A testbench that drives every walk into one instance, a step every 10 ns,
+# and prints the output at the end of each step
+proc verilog_bench {cell walks} {
+    set pins [ncl::pins $cell]
+    set output [ncl::output $cell]
+    set connections [lmap pin [concat $pins [list $output]] {string cat . $pin ( $pin )}]
+    set lines [list "`timescale 1ns/1ps" "module walks;" \
+        "    reg [join $pins {, }];" "    wire $output;" \
+        "    $cell dut ([join $connections {, }]);" "    initial begin" \
+        "        #1 \$display(\"start %b\", $output);"]
+    set index 0
+    foreach walk $walks {
+        set number 0
+        foreach step $walk {
+            set vector [lindex $step 0]
+            lappend lines "        \{[join $pins {, }]\} = [llength $pins]'b[join $vector {}];\
+                #10 \$display(\"step $index $number %b\", $output);"
+            incr number
+        }
+        incr index
+    }
+    lappend lines "        \$display(\"done\");" "        \$finish;" "    end" "endmodule"
+    return "[join $lines \n]\n"
+}
+
+# Steps where Icarus disagrees with the walks, each as walk, step, vector,
+# expected and simulated output. Fails when a tool is missing, when the
+# output is not X before the first walk, or when the output cannot be read.
+proc verilog_walk_differences {verilog cell {iverilog iverilog} {vvp vvp}} {
+    foreach tool [list $iverilog $vvp] {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not installed"
+        }
+    }
+    if {![file isfile $verilog]} {
+        error "$verilog does not exist"
+    }
+    set walks [ncl::walks $cell]
+    set folder [verilog_folder]
+    try {
+        verilog_save [file join $folder walks.v] [verilog_bench $cell $walks]
+        if {[catch {exec $iverilog -gspecify -o [file join $folder walks.vvp] \
+                [file join $folder walks.v] $verilog 2>@1} message]} {
+            error "iverilog failed: $message"
+        }
+        if {[catch {exec $vvp -n [file join $folder walks.vvp] 2>@1} output]} {
+            error "vvp failed: $output"
+        }
+    } finally {
+        file delete -force $folder
+    }
+    verilog_compare $walks $output
+}
+
+proc verilog_compare {walks output} {
+    set simulated [dict create]
+    set start ""
+    set done 0
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^step (\d+) (\d+) ([01xz])$} $line -> walk step value]} {
+            dict set simulated $walk,$step $value
+        } elseif {[regexp {^start ([01xz])$} $line -> start]} {
+        } elseif {$line eq "done"} {
+            set done 1
+        } elseif {![regexp {\$finish called at} $line]} {
+            error "unread line in the simulation output: '$line'"
+        }
+    }
+    if {$start ne "x"} {
+        error "the output before the first walk is '$start', not x"
+    }
+    if {!$done} {
+        error "the simulation output ends early"
+    }
+    set differences {}
+    set index 0
+    foreach walk $walks {
+        set number 0
+        foreach step $walk {
+            lassign $step vector expected
+            if {![dict exists $simulated $index,$number]} {
+                error "the simulation output lacks step $number of walk $index"
+            }
+            set value [dict get $simulated $index,$number]
+            if {$value ne $expected} {
+                lappend differences [list $index $number $vector $expected $value]
+            }
+            incr number
+        }
+        incr index
+    }
+    return $differences
+}
+
+# Case library and Verilog
+set verilog_built [verilog_folder]
+file mkdir [file join $verilog_built lib]
+set verilog_case_lib [file join $verilog_built lib knevra_typ_1p20V_25C.lib]
+liberty::write_file $verilog_case_lib [liberty::library typ_1p20V_25C \
+    -results [file join $verilog_cases char] -config [file join $verilog_cases knevra.toml]]
+set verilog_case_v [file join $verilog_built knevra.v]
+liberty::write_file $verilog_case_v [verilog::models -liberty $verilog_case_lib \
+    -config [file join $verilog_cases knevra.toml]]
+
+proc verilog_failure {args} {
+    if {[catch {verilog::models {*}$args -config [file join $::verilog_cases knevra.toml]} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+test verilog-header-1 {the first line names the generator} -body {
+    lindex [split [verilog_text $verilog_case_v] \n] 0
+} -result {// Generated by flow/verilog.tcl from model/ncl.tcl and knevra_typ_1p20V_25C.lib. Do not edit.}
+
+# The case tables at the first two slews and loads, as the files
+# tests/cases/liberty/char/knv_th23_1/typ_1p20V_25C/*/result.tcl hold them
+set verilog_hand {
+    A rise {0.1017 0.2182 0.1290 0.2455}
+    A fall {0.1906 0.2824 0.2179 0.3097}
+    C rise {0.1217 0.2382 0.1490 0.2655}
+    C fall {0.1706 0.2624 0.1979 0.2898}
+}
+
+test verilog-specify-1 {the four hand values are those of the case library} -body {
+    set cell [libreader::cell [libreader::read $verilog_case_lib] knv_th23_1]
+    set problems {}
+    foreach {pin edge values} $verilog_hand {
+        foreach timing [libreader::groups [libreader::group $cell pin Y] timing] {
+            if {[libreader::attribute $timing related_pin] eq $pin} {
+                set table [dict get [libreader::table [libreader::group $timing cell_$edge]] values]
+                set found [list [lindex $table 0 0] [lindex $table 0 1] [lindex $table 1 0] [lindex $table 1 1]]
+                foreach value $values other $found {
+                    if {abs($value - $other) > 1e-9} {
+                        lappend problems "$pin $edge: $found"
+                        break
+                    }
+                }
+            }
+        }
+    }
+    set problems
+} -result {}
+
+# Slew 18.6 ps is the first index, so only the first row counts. Load 5 fF
+# lies 4/22.4 of the way from 1 fF to 23.4 fF.
+test verilog-specify-2 {specify delays are the hand interpolation of cell_rise and cell_fall at the nominal point} -body {
+    set specify [verilog_specify [verilog_text $verilog_case_v] knv_th23_1]
+    set slew_fraction [expr {(0.0186 - 0.0186) / (0.0966 - 0.0186)}]
+    set load_fraction [expr {(0.005 - 0.001) / (0.0234 - 0.001)}]
+    set problems {}
+    foreach {pin edge values} $verilog_hand {
+        lassign $values v00 v01 v10 v11
+        set expected [expr {(1 - $slew_fraction) * ((1 - $load_fraction) * $v00 + $load_fraction * $v01)
+            + $slew_fraction * ((1 - $load_fraction) * $v10 + $load_fraction * $v11)}]
+        set written [lindex [dict get $specify $pin] [expr {$edge eq "rise" ? 0 : 1}]]
+        if {abs($written - $expected) > 0.0006} {
+            lappend problems "$pin $edge: $written, by hand [format %.4f $expected]"
+        }
+    }
+    list [dict keys $specify] $problems
+} -result {{A B C} {}}
+
+test verilog-specify-3 {the template's nominal point is the one taken} -body {
+    load_template [file join $root template.tcl] verilog_template
+    list $verilog_template(nominal_slew_ns) $verilog_template(nominal_load_pf)
+} -result {0.0186 0.005}
+
+# An interior point: a quarter of the way from the second to the third
+# slew, and half way from 23.4 fF to 39 fF
+test verilog-lookup-1 {bilinear interpolation inside the grid equals the hand value} -body {
+    set table [dict create index_1 {0.0186 0.0966 0.174} index_2 {0.001 0.0234 0.039} \
+        values {{1 2 3} {4 5 7} {8 9 15}}]
+    set slew [expr {0.0966 + 0.25 * (0.174 - 0.0966)}]
+    set load [expr {(0.0234 + 0.039) / 2}]
+    set hand [expr {0.75 * (5 + 7) / 2.0 + 0.25 * (9 + 15) / 2.0}]
+    expr {abs([libreader::lookup $table $slew $load] - $hand) < 1e-12}
+} -result 1
+
+test verilog-lookup-2 {the last index is inside the table, and a little past it is outside} -body {
+    set table [dict create index_1 {0.0186 0.0966} index_2 {0.001 0.0234} values {{1 2} {3 4}}]
+    list [libreader::lookup $table 0.0966 0.0234] \
+        [catch {libreader::lookup $table 0.0966 0.023401} message] $message \
+        [catch {libreader::lookup $table 0.018599 0.001} message] $message
+} -result {4.0 1 {index_2 0.023401 lies outside the table, 0.001 to 0.0234} 1 {index_1 0.018599 lies outside the table, 0.0186 to 0.0966}}
+
+test verilog-physical-1 {tap and fill cells are empty modules} -body {
+    regexp -all {module knv_(tap|fill)_1 \(\);\n    specify\n    endspecify\nendmodule} [verilog_text $verilog_case_v]
+} -result 2
+
+# Walks in Icarus
+test verilog-walks-1 {every walk of the model agrees in Icarus with the case Verilog} -body {
+    verilog_walk_differences $verilog_case_v knv_th23_1
+} -result {}
+
+test verilog-walks-2 {a UDP that clears a held output is caught} -body {
+    set path [file join $verilog_built cleared.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_v] "1 0 0 : ? : -;" "1 0 0 : ? : 0;"]
+    lsort -unique [lmap difference [verilog_walk_differences $path knv_th23_1] {lrange $difference 2 4}]
+} -result {{{1 0 0} 1 0}}
+
+test verilog-walks-3 {a UDP that sets its initial state is caught} -body {
+    set path [file join $verilog_built initial.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_v] "    reg Y;\n" "    reg Y;\n    initial Y = 0;\n"]
+    verilog_walk_differences $path knv_th23_1
+} -returnCodes error -result {the output before the first walk is '0', not x}
+
+test verilog-walks-4 {a missing simulator fails} -body {
+    verilog_walk_differences $verilog_case_v knv_th23_1 nokit-iverilog
+} -returnCodes error -result {nokit-iverilog is not installed}
+
+test verilog-walks-5 {an output with a missing step or an unread line fails} -body {
+    set walks {{{{0 0 0} 0} {{1 0 0} 0}}}
+    list [catch {verilog_compare $walks "start x\nstep 0 0 0\ndone"} message] $message \
+        [catch {verilog_compare $walks "start x\nstep 0 0 0\nstep 0 1 O\ndone"} message] $message \
+        [catch {verilog_compare $walks "start x\nstep 0 0 0\nstep 0 1 0"} message] $message \
+        [verilog_compare $walks "start x\nstep 0 0 0\nstep 0 1 0\ndone"]
+} -result {1 {the simulation output lacks step 1 of walk 0} 1 {unread line in the simulation output: 'step 0 1 O'} 1 {the simulation output ends early} {}}
+
+test verilog-walks-6 {a Verilog file that does not compile fails} -body {
+    set path [file join $verilog_built broken.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_v] "endprimitive" ""]
+    verilog_walk_differences $path knv_th23_1
+} -returnCodes error -match glob -result {iverilog failed: *}
+
+# Bad libraries
+test verilog-bad-1 {a missing library fails} -body {
+    verilog_failure -liberty [file join $verilog_built lib nokit.lib]
+} -match glob -result {the Liberty file */nokit.lib does not exist}
+
+test verilog-bad-2 {a pin without its timing group fails} -body {
+    set path [file join $verilog_built lib no_b.lib]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_lib] {related_pin : "B";
+        timing_sense} {related_pin : "nokit";
+        timing_sense}]
+    verilog_failure -liberty $path
+} -match glob -result {cell knv_th23_1 has no timing group of pin B}
+
+test verilog-bad-3 {a table with a missing point fails} -body {
+    set path [file join $verilog_built lib short_row.lib]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_lib] \
+        {"0.1017, 0.2182, 0.2993, 0.4335, 0.6581, 1.0325, 1.6565"} {"0.1017, 0.2182, 0.2993, 0.4335, 0.6581, 1.0325"}]
+    verilog_failure -liberty $path
+} -result {cell knv_th23_1, pin A: cell_rise delay_7x7 has a row of 6 values for 7 values of index_2}
+
+test verilog-bad-4 {a garbled number fails} -body {
+    set path [file join $verilog_built lib garbled.lib]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_lib] \
+        {"0.1906, 0.2824} {"0.1906, 0.28x4}]
+    verilog_failure -liberty $path
+} -result {cell knv_th23_1, pin A: a row of cell_fall delay_7x7 holds '0.28x4', which is not a number}
+
+test verilog-bad-5 {a file that ends inside the library fails} -body {
+    set path [file join $verilog_built lib cut.lib]
+    set text [verilog_text $verilog_case_lib]
+    verilog_save $path [string range $text 0 [expr {[string length $text] / 2}]]
+    verilog_failure -liberty $path
+} -match glob -result {*cut.lib cannot be read: *}
+
+test verilog-bad-6 {a library of another corner fails} -body {
+    set path [file join $verilog_built lib other.lib]
+    verilog_save $path [string map {knevra_typ_1p20V_25C knevra_slow_1p08V_125C} [verilog_text $verilog_case_lib]]
+    verilog_failure -liberty $path
+} -match glob -result {*other.lib holds the library knevra_slow_1p08V_125C, not knevra_typ_1p20V_25C}
+
+test verilog-bad-7 {a cell missing from the library fails} -body {
+    set path [file join $verilog_built lib no_cell.lib]
+    verilog_save $path [string map {"cell (knv_th23_1)" "cell (nokit_th23_1)"} [verilog_text $verilog_case_lib]]
+    verilog_failure -liberty $path
+} -result {library knevra_typ_1p20V_25C has 0 groups cell knv_th23_1, not one}
+
+test verilog-bad-8 {a delay of zero at the nominal point fails} -body {
+    set path [file join $verilog_built lib zero.lib]
+    verilog_save $path [verilog_replace [verilog_text $verilog_case_lib] \
+        {"0.1017, 0.2182} {"0, 0}]
+    verilog_failure -liberty $path
+} -result {cell knv_th23_1: the rise delay of pin A at 0.0186 ns and 0.005 pF is 0.0 ns}
+
+# Committed model
+test verilog-committed-1 {every walk of every gate agrees in Icarus with the committed verilog/knevra.v} -body {
+    set differences {}
+    foreach entry [library::cells [file join $root signoff knevra.toml]] {
+        if {[dict get $entry kind] eq "gate"} {
+            foreach difference [verilog_walk_differences [file join $root verilog knevra.v] [dict get $entry name]] {
+                lappend differences [list [dict get $entry name] {*}$difference]
+            }
+        }
+    }
+    set differences
+} -result {}
+
+file delete -force $verilog_built
+
+cleanupTests
