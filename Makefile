@@ -9,6 +9,34 @@ BUILD    := build
 
 BUILT_LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/knevra_site.lef
 
+# Liberty of every corner of the specification, the Verilog models and a
+# datasheet for each threshold gate
+CORNERS          := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/knevra.limits.toml)
+$(if $(CORNERS),,$(error signoff/knevra.limits.toml has no corners))
+GATES            := $(filter knv_th%,$(CELLS))
+BUILT_LIB        := $(CORNERS:%=$(BUILD)/lib/knevra_%.lib)
+BUILT_VERILOG    := $(BUILD)/verilog/knevra.v
+BUILT_DATASHEETS := $(GATES:%=$(BUILD)/datasheets/%.md)
+BUILT_MODELS     := $(BUILT_LIB) $(BUILT_VERILOG) $(BUILT_DATASHEETS)
+WRITER_SOURCES   := model/ncl.tcl flow/checks.tcl flow/taps.tcl flow/library.tcl \
+                    flow/liberty_reader.tcl flow/corners.tcl template.tcl \
+                    signoff/knevra.toml signoff/knevra.limits.toml
+
+# Each built view is copied beside its committed file and renamed over it
+publish = for built in $(1); do \
+	    case $$built in \
+	        *.lef) folder=lef ;; \
+	        *.lib) folder=lib ;; \
+	        *.v)   folder=verilog ;; \
+	        *.md)  folder=doc/datasheets ;; \
+	        *)     echo "no committed folder for $$built"; exit 1 ;; \
+	    esac; \
+	    name=$$(basename $$built); \
+	    echo "$$built -> $$folder/$$name"; \
+	    mkdir -p $$folder; \
+	    cp $$built $$folder/.$$name.tmp && mv $$folder/.$$name.tmp $$folder/$$name || { rm -f $$folder/.$$name.tmp; exit 1; }; \
+	done
+
 # Without the kit Magic falls back to its minimum technology and writes empty
 # views, so the kit and the layouts are checked before any recipe runs. Goals
 # that run no Magic work without them.
@@ -29,9 +57,9 @@ endif
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
 
-.PHONY: all views lef test suite signoff th23-sizing clean
+.PHONY: all views lef built-models models test suite signoff th23-sizing th23-settle clean
 
-all: views lef
+all: views lef models
 
 views: $(BUILT_LEF)
 
@@ -46,19 +74,36 @@ $(BUILD)/lef/knevra_site.lef: flow/views.tcl template.tcl
 	@mkdir -p $(BUILD)/log
 	CELL=site $(MAGIC) flow/views.tcl < /dev/null > $(BUILD)/log/views_site.log 2>&1 || { grep '^views:' $(BUILD)/log/views_site.log || tail -20 $(BUILD)/log/views_site.log; echo "log: $(BUILD)/log/views_site.log"; exit 1; }
 
-# Committed LEF follows the built one, and only once every view is built.
-# Each file is copied beside its target and renamed over it.
+# Committed LEF follows the built one, and only once every view is built
 lef: views
-	@for built in $(BUILT_LEF); do \
-	    name=$$(basename $$built); \
-	    echo "$$built -> lef/$$name"; \
-	    cp $$built lef/.$$name.tmp && mv lef/.$$name.tmp lef/$$name || { rm -f lef/.$$name.tmp; exit 1; }; \
-	done
+	@$(call publish,$(BUILT_LEF))
 
-# The sizing bench and sign-off run even when an earlier step fails, so every
-# verdict is printed
+# A corner's Liberty reads every characteriser result of that corner, so it
+# is written in a make run of its own after characterisation
+.SECONDEXPANSION:
+$(BUILT_LIB): $(BUILD)/lib/knevra_%.lib: flow/liberty.tcl $(WRITER_SOURCES) $(CELLS:%=lef/%.lef) \
+                $$(wildcard $(BUILD)/char/*/$$*/*/result.tcl)
+	tclsh flow/liberty.tcl $*
+
+$(BUILT_VERILOG): flow/verilog.tcl $(WRITER_SOURCES) $(BUILD)/lib/knevra_typ_1p20V_25C.lib
+	tclsh flow/verilog.tcl
+
+$(BUILT_DATASHEETS): $(BUILD)/datasheets/%.md: flow/datasheet.tcl $(WRITER_SOURCES) lef/%.lef $(BUILT_LIB)
+	tclsh flow/datasheet.tcl $*
+
+built-models: views
+	@$(MAKE) --no-print-directory characterise
+	@$(MAKE) --no-print-directory $(BUILT_MODELS)
+
+# Committed Liberty, Verilog and datasheets follow the built ones
+models: built-models
+	@$(call publish,$(BUILT_MODELS))
+
+# The suite, the sizing bench and sign-off run even when an earlier step
+# fails, so every verdict is printed
 test: views
-	@status=0; tclsh tests/all.tcl || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory built-models || status=$$?; \
+	tclsh tests/all.tcl || status=$$?; \
 	$(MAKE) --no-print-directory th23-sizing || status=$$?; \
 	signoff run signoff/knevra.toml || status=$$?; \
 	exit $$status
@@ -66,7 +111,7 @@ test: views
 suite:
 	tclsh tests/all.tcl
 
-signoff: views
+signoff: built-models
 	signoff run signoff/knevra.toml
 
 # knv_th23_1 sizing bench on the extracted cell
@@ -74,5 +119,18 @@ th23-sizing:
 	signoff extract signoff/knevra.toml knv_th23_1
 	tclsh bench/th23_sizing.tcl
 
+# knv_th23_1's B falling after 1 ns to 100 us in the state A=0 B=1 C=0
+th23-settle: $(BUILD)/extracted/knv_th23_1.spice
+	@mkdir -p $(BUILD)/bench/th23_settle
+	cp $< $(BUILD)/bench/th23_settle/dut.spice
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/bench/th23_settle/
+	cd $(BUILD)/bench/th23_settle && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/bench/th23_settle.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@lines=$$(grep -c '^settle rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s$$' $(BUILD)/bench/th23_settle/run.log); \
+	grep '^settle ' $(BUILD)/bench/th23_settle/run.log; \
+	[ "$$lines" -eq 7 ] || { echo "th23-settle: $$lines of 7 rests measured, see $(BUILD)/bench/th23_settle/run.log"; exit 1; }
+
 clean:
 	rm -rf $(BUILD)
+
+# Characterisation in ngspice
+include flow/characterise.mk
