@@ -24,13 +24,17 @@ The EDA tools and `signoff` are not served by Debian here, so `.ci/run` only che
 ## Building and testing
 
 ```
-make            # every view (GDS, LEF, extraction) from source
-make test       # the tcltest suite, the sizing bench, then signoff run signoff/knevra.toml
-make signoff    # sign-off alone
+make              # every view from source: GDS, LEF, extraction, characterisation, Liberty, Verilog, datasheets
+make test         # characterisation and the models, the tcltest suite, the sizing bench, then signoff run signoff/knevra.toml
+make signoff      # the models and sign-off alone
+make characterise # the ngspice runs of every modelled cell at every corner, in parallel
 make th23-sizing  # the sizing bench of knv_th23_1 on the netlist of signoff extract
+make th23-settle  # knv_th23_1's falling edge after 1 ns to 100 us in one state
 ```
 
-`make` stops before any Magic run when `PDK_ROOT` or the kit is missing, and a failed build never replaces a committed view in `lef/`.
+`make` stops before any Magic run when `PDK_ROOT` or the kit is missing, and a failed build never replaces a committed view in `lef/`, `lib/`, `verilog/` or `doc/datasheets/`. `make test` builds the views under `build/` and leaves the committed ones alone, and sign-off requires the two to be equal, so after a change to a cell or a writer run `make` and commit the views it copies.
+
+Characterisation runs one ngspice process for each cell, corner and arc under `build/char/`, on the netlist that `signoff extract` writes. Each process prints its transient count and time, and each cell and corner a summary line, which CI repeats at the end of its log.
 
 The suite ends with a line `N passed, N failed` and exits non-zero on any failure. A test that fails and is kept as a case is listed in `tests/misses` with its reason. The runner reports it and does not fail on it, but fails once it passes, so the list stays true.
 
@@ -38,7 +42,7 @@ The sizing bench judges knv_th23_1's delays and hold margin against the targets 
 
 `signoff` is the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, and every one of them is on the pending list `signoff/pending`.
 
-CI runs `bash .ci/run` in a fresh clone. It checks and installs the tools, runs `make test`, prints the pending list and the time of each stage, and fails when `make test` fails.
+CI runs `bash .ci/run` in a fresh clone. It checks and installs the tools, runs `make test`, prints the pending list, the time of each stage and of each characterised cell and corner, and fails when `make test` fails.
 
 The specification's part of the configuration, `signoff/knevra.limits.toml`, must equal the locked copy, and `signoff lock` compares the two. It is refreshed from the lock with
 
@@ -52,9 +56,12 @@ rsync -rl --exclude pending ../shared/lock/ .
 |---|---|
 | `cells/` | the layout (`.mag`) and schematic (`.spice`) of each cell |
 | `lef/` | the committed LEF and the site definition |
-| `flow/` | Magic batch scripts and the writers of the other views |
+| `lib/`, `verilog/` | the committed Liberty of each corner and the Verilog models |
+| `model/` | the reference model of the cells |
+| `flow/` | Magic batch scripts, the characteriser and the writers of the other views |
+| `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites with their cases, fixtures and planted faults |
-| `doc/` | the layout template and other design notes |
+| `doc/` | the layout template, design notes, results and datasheets |
 
 The layout numbers that every script sources are in `template.tcl`, and `doc/template.md` gives the reason for each.
