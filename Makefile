@@ -91,7 +91,10 @@ $(BUILT_VERILOG): flow/verilog.tcl $(WRITER_SOURCES) $(BUILD)/lib/knevra_typ_1p2
 $(BUILT_DATASHEETS): $(BUILD)/datasheets/%.md: flow/datasheet.tcl $(WRITER_SOURCES) lef/%.lef $(BUILT_LIB)
 	tclsh flow/datasheet.tcl $*
 
+# Views of an earlier run are removed first, so that a failed step leaves
+# none for the suite or sign-off to read
 built-models: views
+	@rm -f $(BUILT_MODELS)
 	@$(MAKE) --no-print-directory characterise
 	@$(MAKE) --no-print-directory $(BUILT_MODELS)
 

@@ -6,7 +6,7 @@
 * low, at 1, 3 and 5 ns, and the disturbance runs from 10 to 15 ns. A state
 * counts as tried when, at 9.9 ns, Y is within 10% of its rail and Z is on the
 * other side of VDD/2. Z is checked so that a probe that misses the cell's node
-* leaves states untried. A state flips when Y leaves 10% of its rail between 10
+* leaves the states with Z high untried. A state flips when Y leaves 10% of its rail between 10
 * and 20 ns. Y has no load, because a load would slow its droop and keep the
 * hold transistor on for longer.
 VDD vdd 0 {vdd}

@@ -14,8 +14,8 @@ CL y 0 1f
 VA a 0 PWL(0 0 0.1n 0 0.15n 1.2 {0.2n+rest} 1.2 {0.25n+rest} 0)
 VB b 0 PWL(0 0 {0.15n+0.5*rest} 0 {0.2n+0.5*rest} 1.2 {0.25n+2*rest} 1.2 {0.25n+2*rest+ramp} 0)
 
-* Breakpoints every step for 1 ns from the edge of B bound the time step there
-VGRID grid 0 PULSE(0 1 {0.25n+2*rest} {step} {step} {step} {4*step} 80)
+* Breakpoints a step apart from the edge of B to the end of the run bound the time step there
+VGRID grid 0 PULSE(0 1 {0.25n+2*rest} {step} {step} {step} {4*step} 32)
 
 .control
 set numdgt=6
