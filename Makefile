@@ -128,7 +128,7 @@ th23-settle: $(BUILD)/extracted/knv_th23_1.spice
 	cp $< $(BUILD)/bench/th23_settle/dut.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/bench/th23_settle/
 	cd $(BUILD)/bench/th23_settle && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/bench/th23_settle.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@lines=$$(grep -c '^settle rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s$$' $(BUILD)/bench/th23_settle/run.log); \
+	@lines=$$(grep -c '^settle rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s p3 = [0-9.E-]* V p4 = [0-9.E-]* V$$' $(BUILD)/bench/th23_settle/run.log); \
 	grep '^settle ' $(BUILD)/bench/th23_settle/run.log; \
 	[ "$$lines" -eq 7 ] || { echo "th23-settle: $$lines of 7 rests measured, see $(BUILD)/bench/th23_settle/run.log"; exit 1; }
 

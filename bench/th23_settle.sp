@@ -1,4 +1,4 @@
-* knv_th23_1: B falling after a rest in A=0 B=1 C=0 with Y high, slew 174 ps, 1 fF, typical corner
+* knv_th23_1: B falling after a rest in A=0 B=1 C=0 with Y high, slew 174 ps, 1 fF, typical corner, with the hold0 nodes p3 and p4 at the edge
 * The run folder holds dut.spice, the netlist of signoff extract.
 .lib cornerMOSlv.lib mos_tt
 .temp 25
@@ -28,7 +28,9 @@ foreach rest 1e-9 5e-9 2e-8 1e-7 1e-6 1e-5 1e-4
   tran 10p $&stop 0 $&largest
   meas tran delay trig v(b) val=0.6 fall=1 td=$&edge targ v(y) val=0.6 fall=1 td=$&edge
   meas tran transition trig v(y) val=0.96 fall=1 td=$&edge targ v(y) val=0.24 fall=1 td=$&edge
-  echo settle rest = $rest s delay = $&delay s transition = $&transition s
+  meas tran p3 find v(xdut.p3) at=$&edge
+  meas tran p4 find v(xdut.p4) at=$&edge
+  echo settle rest = $rest s delay = $&delay s transition = $&transition s p3 = $&p3 V p4 = $&p4 V
   destroy all
 end
 .endc
