@@ -59,7 +59,9 @@ where it is not built yet.
      - ``block/sdf.tcl`` replaces every zero IOPATH with the arc's delay from
        ``report_dcalc`` and fails if a zero is left.
      - ``block/sdf.tcl`` and its tcltest on a three-stage ring, which come
-       with the block.
+       with the block. Until then the cells' specify delays come from the
+       typical Liberty at the nominal slew and load, and
+       ``tests/verilog.test`` compares them with a hand interpolation.
    * - 5
      - A single inverter on ``KI`` drives it low after reset, so every input
        rail gate holds NULL while the environment presents DATA and the
@@ -94,8 +96,11 @@ where it is not built yet.
        sweep, and transient windows and steps follow the expected delay. CI
        is budgeted at 45 minutes on eight cores, and a two-core overrun is
        listed as unmet.
-     - The characterisation timing printed in CI, which comes with the
-       characteriser in the next part of phase 1.
+     - ``flow/characterise.tcl`` runs one ngspice process for each cell,
+       corner and arc, and CI prints the time of each cell and corner.
+       knv_th23_1 takes 323 transients per corner, against 441 with every
+       side state swept, and ``doc/results.md`` holds its times against the
+       budget. The register, which dominates, is not characterised yet.
    * - 9
      - The Metal1 tracks at y = 0.21 µm and 3.57 µm lie under the 0.44 µm
        rails, so only seven of the nine tracks can carry a pin.

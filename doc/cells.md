@@ -60,6 +60,10 @@ The fall is slow because Z rises through three PMOS in series, and in this colum
 
 Those sizes need twelve poly columns and about 15 sites. With only XR_A in two fingers (about 14 sites) the same sweep gave 154 to 159 ps, too close to the target. That layout is not drawn yet, so the fall stays on the pending list.
 
+### Models
+
+The Liberty of each corner in `lib/`, the Verilog model in `verilog/knevra.v` and the datasheet `doc/datasheets/knv_th23_1.md` are written from the reference model `model/ncl.tcl` and our characterisation of the extracted cell. The hold bench `bench/hold.sp` tries the six hold states at every corner, and `doc/results.md` gives its figures and the characterisation times.
+
 ## knv_tap_1
 
 Two sites wide. An N+ diffusion under VDD ties the NWell, and a P+ diffusion under VSS ties the substrate, each with two contacts. Both diffusions run the full width of the cell, so neighbouring taps merge into one.
