@@ -21,7 +21,7 @@ The slower side state is chosen at the corner points only. At 18.6 ps and 300 fF
 | Item | Budget | Measured | State |
 |---|---|---|---|
 | CI on a clean clone, eight cores | at most 45 minutes | 137 s (1 s of tool checks, 136 s of `make test`) | met |
-| CI on a clean clone, two cores | at most 60 minutes | see below | see below |
+| CI on a clean clone, two cores | at most 60 minutes | 271 s (2 s of tool checks, 269 s of `make test`), in a run of the same commit held to two cores with `taskset -c 6,7` | met |
 | transients for each cell and corner | at most 1,600 | 323 for knv_th23_1, against 441 with every side state swept | met |
 | phase 1 characterisation | about 40 CPU-minutes | 3.3 CPU-minutes for knv_th23_1 at three corners | knv_th22_1, knv_th34w2_1 and knv_regtmr_1 are not characterised yet |
 | cycle time, `ki` fanout, filter delay, slice bench | | not measured | their rows are in `signoff/pending` |
