@@ -19,7 +19,7 @@ BUILT_VERILOG    := $(BUILD)/verilog/knevra.v
 BUILT_DATASHEETS := $(GATES:%=$(BUILD)/datasheets/%.md)
 BUILT_MODELS     := $(BUILT_LIB) $(BUILT_VERILOG) $(BUILT_DATASHEETS)
 WRITER_SOURCES   := model/ncl.tcl flow/checks.tcl flow/taps.tcl flow/library.tcl \
-                    flow/liberty_reader.tcl flow/corners.tcl template.tcl \
+                    flow/liberty_reader.tcl flow/corners.tcl flow/spice.tcl flow/characterise.tcl template.tcl \
                     signoff/knevra.toml signoff/knevra.limits.toml
 
 # Each built view is copied beside its committed file and renamed over it

@@ -28,25 +28,15 @@ namespace eval th23 {
 }
 
 source [file join $th23::root flow corners.tcl]
+source [file join $th23::root flow spice.tcl]
 
 # Running
 
-# A fresh run folder holds the deck, the cell as dut.spice, the corner and the
-# kit's .spiceinit, so no result of an earlier run is left to be read.
+# A fresh run folder that also holds the deck and the corner
 proc th23::prepare {folder corner netlist} {
     variable deck
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "the kit's $spiceinit does not exist"
-    }
-    file delete -force $folder
-    file mkdir $folder
+    spice::prepare $folder $netlist
     file copy $deck [file join $folder deck.sp]
-    file copy $netlist [file join $folder dut.spice]
-    file copy $spiceinit [file join $folder .spiceinit]
 
     set channel [open [file join $folder corner.spice] w]
     puts $channel "* Written by bench/th23_sizing.tcl for [dict get $corner name]"
@@ -56,41 +46,17 @@ proc th23::prepare {folder corner netlist} {
     close $channel
 }
 
-# Starts ngspice in the folder and returns its channel. The kit's .spiceinit
-# finds the models through PDK, which the machine sets to another kit.
+# Starts ngspice in the folder and returns its channel
 proc th23::start {folder} {
-    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
-    set here [pwd]
-    cd $folder
-    try {
-        set ::env(PDK) ihp-sg13g2
-        open |[list ngspice -b deck.sp >& ngspice.log] w
-    } finally {
-        cd $here
-        unset ::env(PDK)
-        if {[llength $saved]} {
-            set ::env(PDK) [lindex $saved 0]
-        }
-    }
+    spice::run $folder open |[list ngspice -b deck.sp >& ngspice.log] w
 }
 
 # Waits for ngspice, and returns why it failed or an empty string
 proc th23::finish {channel} {
-    if {![catch {close $channel} message options]} {
-        return ""
+    if {[catch {close $channel} message options]} {
+        return [spice::failure $message $options]
     }
-    set code [dict get $options -errorcode]
-    switch -- [lindex $code 0] {
-        CHILDSTATUS {
-            return "ngspice exited with status [lindex $code 2]"
-        }
-        CHILDKILLED {
-            return "ngspice was killed by [lindex $code 2]"
-        }
-        default {
-            return "ngspice failed: $message"
-        }
-    }
+    return ""
 }
 
 # Runs every corner at once, one ngspice each, in base/CORNER. Returns one
@@ -132,7 +98,7 @@ proc th23::run {base netlist corners} {
         if {[dict exists $problems $name]} {
             set problem [dict get $problems $name]
             if {[file isfile $log]} {
-                set problem "$problem ([join [concat [error_lines [read_text $log]] [list "log $log"]] {, }])"
+                set problem "$problem ([join [concat [spice::error_lines [read_text $log]] [list "log $log"]] {, }])"
             }
             dict set record problem $problem
         } elseif {![file isfile $log]} {
@@ -155,16 +121,6 @@ proc th23::read_text {path} {
 }
 
 # Reading the log
-
-proc th23::error_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            lappend lines "ngspice: [string trim $line]"
-        }
-    }
-    return $lines
-}
 
 # Every measure of the deck, from name to value in seconds or volts. A result
 # line is the name, "=", the value and then pairs such as "targ= 1.6e-09" or
@@ -211,7 +167,7 @@ proc th23::parse_log {text} {
             dict set values $name [expr {double($value)}]
         }
     }
-    lappend problems {*}[error_lines $text]
+    lappend problems {*}[spice::error_lines $text]
     if {[llength $problems]} {
         error [join $problems "; "]
     }

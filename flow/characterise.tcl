@@ -24,8 +24,9 @@ namespace eval char {
 
     # Stimulus in s. Every input change is followed by a rest in which each
     # node reaches its leakage level, so an edge always starts from the same
-    # settled state. Nodes that a PMOS passes low creep for microseconds, and
-    # knv_th23_1's falling delay grows by 6% from 1 ns to 100 us of rest.
+    # settled state. Nodes that a PMOS passes low creep for microseconds. From
+    # 1 ns to 100 us of rest, knv_th23_1's falling delay grows by 3% (228.6 to
+    # 235.5 ps) and its transition by 11% (62.3 to 69.4 ps).
     variable lead 100e-12
     variable reach_ramp 50e-12
     variable rest 100e-6
@@ -77,6 +78,7 @@ namespace eval char {
 
 source [file join $char::root model ncl.tcl]
 source [file join $char::root flow corners.tcl]
+source [file join $char::root flow spice.tcl]
 
 # Targets
 
@@ -503,48 +505,13 @@ proc char::write_text {path text} {
     close $channel
 }
 
-# A fresh run folder with the kit's .spiceinit and the cell as dut.spice
-proc char::prepare {folder netlist} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "the kit's $spiceinit does not exist"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spiceinit [file join $folder .spiceinit]
-    file copy $netlist [file join $folder dut.spice]
-}
-
 # Runs NAME.sp in the folder, with the output in NAME.log and the errors in
-# NAME.err, and returns why it failed or an empty string. The kit's
-# .spiceinit finds the models through PDK, which the machine sets to
-# another kit.
+# NAME.err, and returns why it failed or an empty string
 proc char::ngspice {folder name} {
-    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
-    set here [pwd]
-    cd $folder
-    try {
-        set ::env(PDK) ihp-sg13g2
-        set status [catch {exec ngspice -b $name.sp > $name.log 2> $name.err < /dev/null} message options]
-    } finally {
-        cd $here
-        unset ::env(PDK)
-        if {[llength $saved]} {
-            set ::env(PDK) [lindex $saved 0]
-        }
+    if {[catch {spice::run $folder exec ngspice -b $name.sp > $name.log 2> $name.err < /dev/null} message options]} {
+        return [spice::failure $message $options]
     }
-    if {!$status} {
-        return ""
-    }
-    set code [dict get $options -errorcode]
-    switch -- [lindex $code 0] {
-        CHILDSTATUS { return "ngspice exited with status [lindex $code 2]" }
-        CHILDKILLED { return "ngspice was killed by [lindex $code 2]" }
-        default { return "ngspice did not run: $message" }
-    }
+    return ""
 }
 
 # The output of a run, or an error when there is none
@@ -577,22 +544,12 @@ proc char::simulate {folder name title cell corner ports plans} {
         lappend problems $text
     }
     if {[llength $problems]} {
-        error [join [concat $problems [error_lines $errors]] \n]
+        error [join [concat $problems [spice::error_lines $errors]] \n]
     }
     parse_log $text $errors $plans
 }
 
 # Reading the output
-
-proc char::error_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            lappend lines "ngspice: [string trim $line]"
-        }
-    }
-    return $lines
-}
 
 # Values of each plan's measures and printed vectors, by name. Each
 # transient's lines lie between "knevra transient ID begin" and "... end".
@@ -685,7 +642,7 @@ proc char::parse_log {text errors plans} {
             }
         }
     }
-    lappend problems {*}[error_lines $errors]
+    lappend problems {*}[spice::error_lines $errors]
     if {[llength $problems]} {
         error [join $problems \n]
     }
@@ -1086,7 +1043,7 @@ proc char::run_arc {cell corner arc_name} {
     set netlist [netlist $cell]
     set ports [ports $netlist $cell]
     set folder [file join $base $cell $name $arc_name]
-    prepare $folder $netlist
+    spice::prepare $folder $netlist
 
     # Corner points
     set plans [corner_plans $cell $corner $arc]
@@ -1137,7 +1094,7 @@ proc char::run_static {cell corner} {
     set netlist [netlist $cell]
     set ports [ports $netlist $cell]
     set folder [file join $base $cell $name static]
-    prepare $folder $netlist
+    spice::prepare $folder $netlist
 
     set plans [static_plans $cell $corner]
     set values [simulate $folder static "$cell $name static" $cell $corner $ports $plans]

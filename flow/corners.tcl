@@ -1,4 +1,4 @@
-# Corners of the specification, as benches and the characteriser read them
+# Corners of the specification, for benches and the characteriser
 
 namespace eval corners {}
 

@@ -76,47 +76,15 @@ proc datasheet::libraries {folder corners} {
     return $libraries
 }
 
-proc datasheet::timing_group {cell_group output pin} {
-    set found {}
-    foreach group [libreader::groups [libreader::group $cell_group pin $output] timing] {
-        if {[libreader::attribute $group related_pin] eq $pin} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] != 1} {
-        error "cell [lindex [dict get $cell_group args] 0] has [llength $found] timing groups of pin $pin, not one"
-    }
-    lindex $found 0
-}
-
-proc datasheet::power_group {cell_group output pin} {
-    set found {}
-    foreach group [libreader::groups [libreader::group $cell_group pin $output] internal_power] {
-        if {[libreader::attribute $group related_pin] eq $pin} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] != 1} {
-        error "cell [lindex [dict get $cell_group args] 0] has [llength $found] internal_power groups of pin $pin, not one"
-    }
-    lindex $found 0
-}
-
 # Greatest value over the input pins of one table kind at one point, with
 # the pin that gives it (the first pin on a tie)
 proc datasheet::worst {cell_group cell kind slew load} {
     set output [ncl::output $cell]
+    set type [expr {[string match *_power $kind] ? "internal_power" : "timing"}]
     set best ""
     set best_pin ""
     foreach pin [ncl::pins $cell] {
-        switch -glob -- $kind {
-            *_power {
-                set group [power_group $cell_group $output $pin]
-            }
-            default {
-                set group [timing_group $cell_group $output $pin]
-            }
-        }
+        set group [libreader::related $cell_group $output $type $pin]
         if {[catch {libreader::lookup [libreader::table [libreader::group $group $kind]] $slew $load} value]} {
             error "cell $cell, pin $pin: $value"
         }
@@ -217,9 +185,8 @@ proc datasheet::text {cell args} {
     # Function
     lappend lines "## Function" ""
     lappend lines [row [concat $pins [list $output]]] [rule [expr {[llength $pins] + 1}]]
-    foreach vector [ncl::vectors $cell] {
-        set low [ncl::next $cell $vector 0]
-        set high [ncl::next $cell $vector 1]
+    foreach entry [ncl::table $cell] {
+        lassign $entry vector low high
         if {$low == $high} {
             set next $low
         } elseif {$low == 0 && $high == 1} {
@@ -310,39 +277,14 @@ proc datasheet::text {cell args} {
     return "[join $lines \n]\n"
 }
 
-proc datasheet::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-}
-
-proc datasheet::main {argv} {
+# The built datasheet of a cell
+proc datasheet::output {cell} {
     variable root
-    if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-        puts stderr "usage: tclsh flow/datasheet.tcl CELL ?-output FILE? ?-lib DIR? ?-lef DIR? ?-template FILE? ?-limits FILE?"
-        return 2
-    }
-    set cell [lindex $argv 0]
-    set options [lrange $argv 1 end]
-    set output [file join $root build datasheets $cell.md]
-    if {[dict exists $options -output]} {
-        set output [dict get $options -output]
-        dict unset options -output
-    }
-    try {
-        write_file $output [text $cell {*}$options]
-    } on error message {
-        puts stderr "datasheet: $message"
-        return 1
-    }
-    puts "wrote $output"
-    return 0
+    file join $root build datasheets $cell.md
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    exit [datasheet::main $argv]
+    exit [library::main datasheet \
+        "tclsh flow/datasheet.tcl CELL ?-output FILE? ?-lib DIR? ?-lef DIR? ?-template FILE? ?-limits FILE?" \
+        1 datasheet::output datasheet::text $argv]
 }

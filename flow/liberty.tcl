@@ -4,10 +4,6 @@ namespace eval liberty {
     variable flow [file dirname [file normalize [info script]]]
     variable root [file dirname $flow]
 
-    # The kit's 7 x 7 grid, input slew (ns) by output load (pF)
-    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-
     variable arc_keys {cell corner pin input_edge output_edge sense slews loads
         delay transition energy sides swept transients}
     variable static_keys {cell corner capacitance leakage transients}
@@ -20,6 +16,9 @@ source [file join $liberty::root model ncl.tcl]
 source [file join $liberty::root flow checks.tcl]
 source [file join $liberty::root flow library.tcl]
 source [file join $liberty::root flow liberty_reader.tcl]
+
+# The characteriser's grid and arc names
+source [file join $liberty::root flow characterise.tcl]
 
 # Result files
 
@@ -63,8 +62,7 @@ proc liberty::number {value what} {
 
 # The result's grid must be the kit's, which every table of the library carries
 proc liberty::check_grid {result path} {
-    variable slews
-    variable loads
+    namespace upvar ::char slews slews loads loads
     foreach key {slews loads} expected [list $slews $loads] {
         set values [dict get $result $key]
         if {[llength $values] != [llength $expected]} {
@@ -81,8 +79,7 @@ proc liberty::check_grid {result path} {
 
 # A 7 x 7 table of numbers, one row per slew
 proc liberty::grid_table {result key path {positive 0}} {
-    variable slews
-    variable loads
+    namespace upvar ::char slews slews loads loads
     set rows [dict get $result $key]
     if {[catch {llength $rows}] || [llength $rows] != [llength $slews]} {
         error "$path: $key has not [llength $slews] rows, one for each slew"
@@ -115,13 +112,7 @@ proc liberty::collect {folder cell corner} {
     variable arc_keys
     variable static_keys
     set arcs {}
-    set names {}
-    foreach arc [ncl::arcs $cell] {
-        set name [dict get $arc pin]_[dict get $arc output_edge]
-        if {$name in $names} {
-            error "the model of $cell has two arcs named $name"
-        }
-        lappend names $name
+    dict for {name arc} [char::arcs $cell] {
         set path [file join $folder $cell $corner $name result.tcl]
         set result [read_result $path $arc_keys]
         check_field $result cell $cell $path
@@ -177,8 +168,8 @@ proc liberty::collect {folder cell corner} {
             error "$path has two leakage figures for $when"
         }
         set value [number [dict get $entry power_pw] "the leakage for $when in $path"]
-        if {$value < 0} {
-            error "$path has a leakage of $value pW for $when, which is negative"
+        if {$value <= 0} {
+            error "$path has a leakage of $value pW for $when, which is not positive"
         }
         dict set leakage $when $value
     }
@@ -209,8 +200,7 @@ proc liberty::quoted_list {values} {
 }
 
 proc liberty::table_lines {name template rows indent} {
-    variable slews
-    variable loads
+    namespace upvar ::char slews slews loads loads
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{"]
     lappend lines "$pad  index_1 ([quoted_list $slews]);"
@@ -229,8 +219,7 @@ proc liberty::table_lines {name template rows indent} {
 }
 
 proc liberty::header_lines {corner} {
-    variable slews
-    variable loads
+    namespace upvar ::char slews slews loads loads
     set name knevra_[dict get $corner name]
     set voltage [format_number [dict get $corner vdd]]
     set temperature [format_number [dict get $corner temp]]
@@ -290,10 +279,9 @@ proc liberty::area {width height} {
 # output whatever it holds, and a row for each held value otherwise
 proc liberty::statetable_rows {cell} {
     set rows {}
-    foreach vector [ncl::vectors $cell] {
+    foreach row [ncl::table $cell] {
+        lassign $row vector low high
         set inputs [join [lmap value $vector {lindex {L H} $value}]]
-        set low [ncl::next $cell $vector 0]
-        set high [ncl::next $cell $vector 1]
         if {$low == $high} {
             lappend rows "$inputs : - : [lindex {L H} $low]"
         } else {
@@ -305,8 +293,7 @@ proc liberty::statetable_rows {cell} {
 
 proc liberty::gate_lines {cell size results} {
     variable node
-    variable slews
-    variable loads
+    namespace upvar ::char slews slews loads loads
     set lines {}
     set arcs [dict get $results arcs]
     set leakage [dict get $results leakage]
@@ -438,15 +425,7 @@ proc liberty::library {corner_name args} {
         dict set options $key $value
     }
 
-    set corner ""
-    foreach candidate [corners::read [dict get $options -limits]] {
-        if {[dict get $candidate name] eq $corner_name} {
-            set corner $candidate
-        }
-    }
-    if {$corner eq ""} {
-        error "[dict get $options -limits] has no corner $corner_name"
-    }
+    set corner [corners::find [corners::read [dict get $options -limits]] $corner_name]
 
     set lines [header_lines $corner]
     foreach entry [library::cells [dict get $options -config]] {
@@ -463,40 +442,14 @@ proc liberty::library {corner_name args} {
     return "[join $lines \n]\n"
 }
 
-# Writes beside the target and renames, so a failed run leaves no file
-proc liberty::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-}
-
-proc liberty::main {argv} {
+# The built library of a corner
+proc liberty::output {corner} {
     variable root
-    if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-        puts stderr "usage: tclsh flow/liberty.tcl CORNER ?-output FILE? ?-results DIR? ?-config FILE? ?-lef DIR? ?-limits FILE?"
-        return 2
-    }
-    set options [lrange $argv 1 end]
-    set corner [lindex $argv 0]
-    set output [file join $root build lib knevra_$corner.lib]
-    if {[dict exists $options -output]} {
-        set output [dict get $options -output]
-        dict unset options -output
-    }
-    try {
-        write_file $output [library $corner {*}$options]
-    } on error message {
-        puts stderr "liberty: $message"
-        return 1
-    }
-    puts "wrote $output"
-    return 0
+    file join $root build lib knevra_$corner.lib
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    exit [liberty::main $argv]
+    exit [library::main liberty \
+        "tclsh flow/liberty.tcl CORNER ?-output FILE? ?-results DIR? ?-config FILE? ?-lef DIR? ?-limits FILE?" \
+        1 liberty::output liberty::library $argv]
 }

@@ -166,6 +166,21 @@ proc libreader::group {group type {name ""}} {
     lindex $found 0
 }
 
+# The one group of a type, timing or internal_power, under the cell's
+# output pin whose related_pin is the given pin
+proc libreader::related {cell output type pin} {
+    set found {}
+    foreach group [groups [group $cell pin $output] $type] {
+        if {[attribute $group related_pin] eq $pin} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[describe $cell] has [llength $found] $type groups of pin $pin, not one"
+    }
+    lindex $found 0
+}
+
 proc libreader::describe {group} {
     string trim "[dict get $group type] [lindex [dict get $group args] 0]"
 }

@@ -134,3 +134,40 @@ proc library::size {path cell} {
     }
     return $lef(macro,$cell,size)
 }
+
+# Writes beside the target and renames, so a failed run leaves no file
+proc library::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Command line of a view writer: a count of leading arguments, then pairs of
+# options. The text comes from build, given the leading arguments and the
+# options. It goes to -output, or by default to the file that output names
+# for the leading arguments.
+proc library::main {name usage count output build arguments} {
+    if {[llength $arguments] < $count || ([llength $arguments] - $count) % 2} {
+        puts stderr "usage: $usage"
+        return 2
+    }
+    set leading [lrange $arguments 0 [expr {$count - 1}]]
+    set options [lrange $arguments $count end]
+    set path [{*}$output {*}$leading]
+    if {[dict exists $options -output]} {
+        set path [dict get $options -output]
+        dict unset options -output
+    }
+    try {
+        write_file $path [{*}$build {*}$leading {*}$options]
+    } on error message {
+        puts stderr "$name: $message"
+        return 1
+    }
+    puts "wrote $path"
+    return 0
+}

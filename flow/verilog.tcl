@@ -28,9 +28,8 @@ proc verilog::primitive_lines {cell} {
     lappend lines ""
     lappend lines "    table"
     lappend lines "    // [join $pins { }] : $output : $output+"
-    foreach vector [ncl::vectors $cell] {
-        set low [ncl::next $cell $vector 0]
-        set high [ncl::next $cell $vector 1]
+    foreach row [ncl::table $cell] {
+        lassign $row vector low high
         set inputs [join $vector " "]
         if {$low == $high} {
             lappend lines "       $inputs : ? : $low;"
@@ -50,21 +49,9 @@ proc verilog::primitive_lines {cell} {
 # pin -> {rise fall}, from cell_rise and cell_fall of the pin's timing group
 proc verilog::delays {library cell slew load} {
     set cell_group [libreader::cell $library $cell]
-    set output [libreader::group $cell_group pin [ncl::output $cell]]
     set delays [dict create]
     foreach pin [ncl::pins $cell] {
-        set timing ""
-        foreach group [libreader::groups $output timing] {
-            if {[libreader::attribute $group related_pin] eq $pin} {
-                if {$timing ne ""} {
-                    error "cell $cell has two timing groups of pin $pin"
-                }
-                set timing $group
-            }
-        }
-        if {$timing eq ""} {
-            error "cell $cell has no timing group of pin $pin"
-        }
+        set timing [libreader::related $cell_group [ncl::output $cell] timing $pin]
         foreach edge {rise fall} {
             if {[catch {libreader::lookup [libreader::table [libreader::group $timing cell_$edge]] \
                     $slew $load} value]} {
@@ -152,38 +139,14 @@ proc verilog::models {args} {
     return "[join $lines \n]\n"
 }
 
-proc verilog::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-}
-
-proc verilog::main {argv} {
+# The built models
+proc verilog::output {} {
     variable root
-    if {[llength $argv] % 2} {
-        puts stderr "usage: tclsh flow/verilog.tcl ?-output FILE? ?-liberty FILE? ?-config FILE? ?-template FILE?"
-        return 2
-    }
-    set options $argv
-    set output [file join $root build verilog knevra.v]
-    if {[dict exists $options -output]} {
-        set output [dict get $options -output]
-        dict unset options -output
-    }
-    try {
-        write_file $output [models {*}$options]
-    } on error message {
-        puts stderr "verilog: $message"
-        return 1
-    }
-    puts "wrote $output"
-    return 0
+    file join $root build verilog knevra.v
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    exit [verilog::main $argv]
+    exit [library::main verilog \
+        "tclsh flow/verilog.tcl ?-output FILE? ?-liberty FILE? ?-config FILE? ?-template FILE?" \
+        0 verilog::output verilog::models $argv]
 }

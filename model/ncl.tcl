@@ -136,6 +136,14 @@ proc ncl::vectors {name} {
     return $vectors
 }
 
+# Rows {vector low high} of every vector, with the next output when the
+# stored output is 0 and when it is 1
+proc ncl::table {name} {
+    lmap vector [vectors $name] {
+        list $vector [next $name $vector 0] [next $name $vector 1]
+    }
+}
+
 # Stable states {vector output}: the output that the vector keeps
 proc ncl::states {name} {
     set states {}

@@ -77,6 +77,10 @@ test bench-spec-no-vdd {a corner without vdd} -body {
     corners::read [file join $bench_cases spec_no_vdd.toml]
 } -returnCodes error -match glob -result "*spec_no_vdd.toml: the corner at line 11 has no vdd"
 
+test bench-spec-no-equals {a corner line that is not key = value} -body {
+    corners::read [file join $bench_cases spec_no_equals.toml]
+} -returnCodes error -match glob -result "*spec_no_equals.toml line 14: 'vdd 1.08' is not key = value"
+
 test bench-spec-missing {a specification that does not exist} -body {
     corners::read [file join $bench_cases no_such_spec.toml]
 } -returnCodes error -match glob -result "the specification *no_such_spec.toml does not exist"

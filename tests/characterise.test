@@ -172,6 +172,15 @@ test char-stimulus-fall {A falls from A alone with Y high: A and B rise, B falls
     list $problems [expr {abs([dict get $plan edge] - $edge) < 1e-18}] [dict get $plan describe]
 } -result {{} 1 {slew 0.0186 ns, load 0.0234 pF, state A&!B&!C&Y}}
 
+test char-stimulus-not-low {a path that starts with B high} -body {
+    char::stimulus knv_th23_1 1.2 {{0 1 0} {1 1 0}}
+} -returnCodes error -result {knv_th23_1: a path must start with every input low, not 0 1 0}
+
+test char-stimulus-two-inputs {a step that changes A and B at once, and one that changes nothing} -body {
+    list [catch {char::stimulus knv_th23_1 1.2 {{0 0 0} {1 1 0}}} message] $message \
+        [catch {char::stimulus knv_th23_1 1.2 {{0 0 0} {1 0 0} {1 0 0}}} message] $message
+} -result {1 {knv_th23_1: 0 0 0 to 1 1 0 changes 2 inputs, not one} 1 {knv_th23_1: 1 0 0 to 1 0 0 changes 0 inputs, not one}}
+
 test char-measures-fall {a falling arc triggers on the falling input and times Y from 80% to 20%} -body {
     set measures [dict get [char_fall_plan] measures]
     list [regexp {^trig v\(a\) val=0.6 fall=1 td=\S+ targ v\(y\) val=0.6 fall=1 td=\S+$} [dict get $measures delay]] \
@@ -278,6 +287,60 @@ test char-output-empty {an empty output} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {the ngspice output */corners.log is empty}
 
+# Run folders
+test spice-prepare {a folder that held an earlier run keeps only the kit's .spiceinit and the cell} -setup {
+    set folder [char_folder]
+    char::write_text [file join $folder corners.log] "earlier run\n"
+} -body {
+    spice::prepare $folder [file join $char_fixtures knv_th23_1.spice]
+    lsort [concat [glob -directory $folder -tails -types {f hidden} *] [glob -directory $folder -tails *]]
+} -cleanup {
+    file delete -force $folder
+} -result {.spiceinit dut.spice}
+
+test spice-prepare-no-kit {PDK_ROOT unset, and naming a folder without the kit} -setup {
+    set saved $env(PDK_ROOT)
+    set folder [char_folder]
+} -body {
+    set outcomes {}
+    unset env(PDK_ROOT)
+    lappend outcomes [catch {spice::prepare $folder [file join $char_fixtures knv_th23_1.spice]} message] $message
+    set env(PDK_ROOT) $folder
+    lappend outcomes [catch {spice::prepare $folder [file join $char_fixtures knv_th23_1.spice]} message] $message
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    file delete -force $folder
+} -match glob -result {1 {PDK_ROOT is not set} 1 {the kit's */ihp-sg13g2/libs.tech/ngspice/.spiceinit does not exist}}
+
+test spice-run {a command runs in the folder with PDK naming the kit, and both are restored} -setup {
+    set folder [char_folder]
+    set saved [expr {[info exists env(PDK)] ? [list $env(PDK)] : {}}]
+    set here [pwd]
+} -body {
+    set env(PDK) nokit
+    set inside [spice::run $folder apply {{} {list [pwd] $::env(PDK)}}]
+    set after [list [expr {[pwd] eq $here}] $env(PDK)]
+    unset env(PDK)
+    catch {spice::run $folder error failed}
+    list [expr {[lindex $inside 0] eq [file normalize $folder]}] [lindex $inside 1] $after \
+        [info exists env(PDK)] [expr {[pwd] eq $here}]
+} -cleanup {
+    if {[llength $saved]} {
+        set env(PDK) [lindex $saved 0]
+    }
+    file delete -force $folder
+} -result {1 ihp-sg13g2 {1 nokit} 0 1}
+
+test spice-failure {an exit status, a signal and any other error} -body {
+    list [spice::failure "child process exited abnormally" {-errorcode {CHILDSTATUS 4242 1}}] \
+        [spice::failure "child killed: segmentation violation" {-errorcode {CHILDKILLED 4242 SIGSEGV {segmentation violation}}}] \
+        [spice::failure {couldn't execute "ngspice"} {-errorcode {POSIX ENOENT {no such file or directory}}}]
+} -result {{ngspice exited with status 1} {ngspice was killed by SIGSEGV} {ngspice failed: couldn't execute "ngspice"}}
+
+test spice-error-lines {only lines that start with Error are kept} -body {
+    spice::error_lines "Note: no errors here\n  Error: unknown model\nerror on line 3\nwarning: error later"
+} -result {{ngspice: Error: unknown model} {ngspice: error on line 3}}
+
 # Runs that cannot give a result leave none
 test char-run-no-output {ngspice that exits 0 and leaves no output} -body {
     lassign [char_run_with [file join $char_cases no_output] knv_th23_1 typ_1p20V_25C A_rise] folder status message
@@ -306,7 +369,7 @@ test char-run-no-ngspice {no ngspice on PATH} -setup {
     list $status $message [glob -nocomplain -directory $folder -tails */*/*/result.tcl]
 } -cleanup {
     file delete -force $folder $empty
-} -match glob -result {1 {knv_th23_1 fast_1p32V_m40C C_fall: ngspice did not run: couldn't execute "ngspice"*} {}}
+} -match glob -result {1 {knv_th23_1 fast_1p32V_m40C C_fall: ngspice failed: couldn't execute "ngspice"*} {}}
 
 test char-run-no-arc {an arc that the cell does not have} -body {
     lassign [char_run_with [file join $char_cases failing] knv_th23_1 typ_1p20V_25C D_rise] folder status message
@@ -405,6 +468,20 @@ test char-arc-grid {a grid that ngspice did not take} -body {
     set plan [char_rise_plan]
     char::arc_figures $plan [dict replace [char_ideal $plan] grid_output_step 1e-12]
 } -returnCodes error -match glob -result {the output grid's step is 1e-12 s, not * s}
+
+# ngspice prints the grid to 12 digits, so the step it took must agree with
+# the plan within 1e-9 of itself
+test char-arc-grid-inside-limit {the output grid's step 0.5e-9 of itself off the plan} -body {
+    set plan [char_rise_plan]
+    set step [lindex [dict get $plan grid output] 1]
+    dict get [char::arc_figures $plan [dict replace [char_ideal $plan] grid_output_step [expr {$step * (1 + 0.5e-9)}]]] delay
+} -result 0.1
+
+test char-arc-grid-past-limit {the output grid's step 2e-9 of itself off the plan} -body {
+    set plan [char_rise_plan]
+    set step [lindex [dict get $plan grid output] 1]
+    char::arc_figures $plan [dict replace [char_ideal $plan] grid_output_step [expr {$step * (1 + 2e-9)}]]
+} -returnCodes error -match glob -result {the output grid's step is * s, not * s}
 
 test char-arc-transition {a transition of zero} -body {
     set plan [char_rise_plan]
@@ -596,30 +673,36 @@ test char-result-garbled {a result cut short inside the delay table} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*result.tcl is not a Tcl dict}
 
-# One point against decks written by hand. Those start from the operating
-# point with Y held high, so they show that the rest settles the cell, and
-# a wrong edge, ramp, threshold or sign moves a figure far more than 1%.
-test char-by-hand {B falling into 23.4 fF and A's rising capacitance at the typical corner} -setup {
+# Points against decks written by hand. Those start from the operating
+# point with Y held, so they show that the rest settles the cell. B falls at
+# the smallest and at the largest slew, where taking the ramp's 0 to 100%
+# time as its slew moves the delay by 12%. A rises with B high into 23.4 fF,
+# where the load's C_load * VDD^2 is five times the internal energy, so a
+# load term left out or taken twice moves the energy several times over.
+test char-by-hand {B falling at 18.6 ps and 2.51 ns, Y rising, and A's rising capacitance at the typical corner} -setup {
     set ours [char_folder]
     set hand [char_folder]
     set netlist [file join $char_fixtures knv_th23_1.spice]
-    char::prepare $ours $netlist
-    char::prepare $hand $netlist
-    foreach name {by_hand_b_fall by_hand_a_rise} {
+    spice::prepare $ours $netlist
+    spice::prepare $hand $netlist
+    set decks {by_hand_b_fall by_hand_b_fall_slow by_hand_y_rise by_hand_a_rise}
+    foreach name $decks {
         file copy [file join $char_cases $name.sp] $hand
     }
 } -body {
-    set arc [char_arc B_fall]
+    set b_fall [char_arc B_fall]
+    set a_rise [char_arc A_rise]
     set plans [dict create \
-        0_0_1 [char::arc_plan knv_th23_1 $char_typ $arc [lindex [dict get $arc sides] 0] 0.0186 0.0234] \
+        0_0_1 [char::arc_plan knv_th23_1 $char_typ $b_fall [lindex [dict get $b_fall sides] 0] 0.0186 0.0234] \
+        0_6_1 [char::arc_plan knv_th23_1 $char_typ $b_fall [lindex [dict get $b_fall sides] 0] 2.5074 0.0234] \
+        1_0_1 [char::arc_plan knv_th23_1 $char_typ $a_rise [lindex [dict get $a_rise sides] 1] 0.0186 0.0234] \
         A_rise [char::capacitance_plan knv_th23_1 $char_typ A rise]]
     set values [char::simulate $ours point "by hand" knv_th23_1 $char_typ \
         [char::ports $netlist knv_th23_1] $plans]
-    set figures [char::arc_figures [dict get $plans 0_0_1] [dict get $values 0_0_1]]
     set capacitance [char::capacitance_figure [dict get $plans A_rise] [dict get $values A_rise]]
 
     set by_hand [dict create]
-    foreach name {by_hand_b_fall by_hand_a_rise} {
+    foreach name $decks {
         set problem [char::ngspice $hand $name]
         if {$problem ne ""} {
             error $problem
@@ -630,11 +713,19 @@ test char-by-hand {B falling into 23.4 fF and A's rising capacitance at the typi
             }
         }
     }
-    set pairs [list \
-        delay [dict get $figures delay] [expr {[dict get $by_hand by_hand_b_fall.delay] * 1e9}] 0.01 \
-        transition [dict get $figures transition] [expr {[dict get $by_hand by_hand_b_fall.transition] * 1e9}] 0.01 \
-        energy [dict get $figures energy] [expr {-1.2 * [dict get $by_hand by_hand_b_fall.charge] * 1e12}] 0.02 \
-        capacitance $capacitance [expr {-[dict get $by_hand by_hand_a_rise.charge] / 1.2}] 0.01]
+
+    # The hand energy is the supply's, less C_load * VDD^2 where Y rises
+    set pairs {}
+    foreach {id name load_energy} [list 0_0_1 by_hand_b_fall 0 0_6_1 by_hand_b_fall_slow 0 \
+            1_0_1 by_hand_y_rise [expr {0.0234e-12 * 1.2 * 1.2}]] {
+        set figures [char::arc_figures [dict get $plans $id] [dict get $values $id]]
+        lappend pairs \
+            "$name delay" [dict get $figures delay] [expr {[dict get $by_hand $name.delay] * 1e9}] 0.01 \
+            "$name transition" [dict get $figures transition] [expr {[dict get $by_hand $name.transition] * 1e9}] 0.01 \
+            "$name energy" [dict get $figures energy] \
+                [expr {(-1.2 * [dict get $by_hand $name.charge] - $load_energy) * 1e12}] 0.02
+    }
+    lappend pairs capacitance $capacitance [expr {-[dict get $by_hand by_hand_a_rise.charge] / 1.2}] 0.01
     set problems {}
     foreach {name value expected tolerance} $pairs {
         if {abs($value - $expected) > $tolerance * abs($expected)} {

@@ -12,6 +12,10 @@ test model-th23-next-1 {TH23 sets on two inputs and keeps Y on one} -body {
         [ncl::next knv_th23_1 {1 0 0} 0] [ncl::next knv_th23_1 {0 0 0} 1]
 } -result {1 1 0 0}
 
+test model-th23-table-1 {the next output of every vector from a stored 0 and a stored 1} -body {
+    ncl::table knv_th23_1
+} -result {{{0 0 0} 0 0} {{0 0 1} 0 1} {{0 1 0} 0 1} {{0 1 1} 1 1} {{1 0 0} 0 1} {{1 0 1} 1 1} {{1 1 0} 1 1} {{1 1 1} 1 1}}
+
 test model-th23-states-1 {TH23 has 11 stable states and 6 hold states} -body {
     list [llength [ncl::states knv_th23_1]] [ncl::hold_states knv_th23_1]
 } -result {11 {{{0 0 1} 0} {{0 0 1} 1} {{0 1 0} 0} {{0 1 0} 1} {{1 0 0} 0} {{1 0 0} 1}}}

@@ -152,10 +152,10 @@ proc verilog_compare {walks output} {
 set verilog_built [verilog_folder]
 file mkdir [file join $verilog_built lib]
 set verilog_case_lib [file join $verilog_built lib knevra_typ_1p20V_25C.lib]
-liberty::write_file $verilog_case_lib [liberty::library typ_1p20V_25C \
+library::write_file $verilog_case_lib [liberty::library typ_1p20V_25C \
     -results [file join $verilog_cases char] -config [file join $verilog_cases knevra.toml]]
 set verilog_case_v [file join $verilog_built knevra.v]
-liberty::write_file $verilog_case_v [verilog::models -liberty $verilog_case_lib \
+library::write_file $verilog_case_v [verilog::models -liberty $verilog_case_lib \
     -config [file join $verilog_cases knevra.toml]]
 
 proc verilog_failure {args} {
@@ -290,7 +290,7 @@ test verilog-bad-2 {a pin without its timing group fails} -body {
         timing_sense} {related_pin : "nokit";
         timing_sense}]
     verilog_failure -liberty $path
-} -match glob -result {cell knv_th23_1 has no timing group of pin B}
+} -result {cell knv_th23_1 has 0 timing groups of pin B, not one}
 
 test verilog-bad-3 {a table with a missing point fails} -body {
     set path [file join $verilog_built lib short_row.lib]
@@ -334,12 +334,19 @@ test verilog-bad-8 {a delay of zero at the nominal point fails} -body {
 
 # Committed model
 test verilog-committed-1 {every walk of every gate agrees in Icarus with the committed verilog/knevra.v} -body {
-    set differences {}
+    set gates {}
     foreach entry [library::cells [file join $root signoff knevra.toml]] {
         if {[dict get $entry kind] eq "gate"} {
-            foreach difference [verilog_walk_differences [file join $root verilog knevra.v] [dict get $entry name]] {
-                lappend differences [list [dict get $entry name] {*}$difference]
-            }
+            lappend gates [dict get $entry name]
+        }
+    }
+    if {![llength $gates]} {
+        error "signoff/knevra.toml lists no gate"
+    }
+    set differences {}
+    foreach cell $gates {
+        foreach difference [verilog_walk_differences [file join $root verilog knevra.v] $cell] {
+            lappend differences [list $cell {*}$difference]
         }
     }
     set differences
