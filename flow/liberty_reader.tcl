@@ -189,10 +189,10 @@ proc libreader::has {group name} {
     expr {[lsearch -exact [dict keys [dict get $group attributes]] $name] >= 0}
 }
 
-# Value of a simple attribute that the group holds exactly once
-proc libreader::attribute {group name} {
+# Value of a simple or complex attribute that the group holds exactly once
+proc libreader::only {group section name} {
     set values {}
-    foreach {key value} [dict get $group attributes] {
+    foreach {key value} [dict get $group $section] {
         if {$key eq $name} {
             lappend values $value
         }
@@ -201,6 +201,10 @@ proc libreader::attribute {group name} {
         error "[describe $group] has [llength $values] attributes $name, not one"
     }
     lindex $values 0
+}
+
+proc libreader::attribute {group name} {
+    only $group attributes $name
 }
 
 proc libreader::number {group name} {
@@ -216,16 +220,7 @@ proc libreader::finite {value} {
 }
 
 proc libreader::complex {group name} {
-    set found {}
-    foreach {key args} [dict get $group complex] {
-        if {$key eq $name} {
-            lappend found $args
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[describe $group] has [llength $found] attributes $name, not one"
-    }
-    lindex $found 0
+    only $group complex $name
 }
 
 # Numbers of a comma-separated string
