@@ -117,9 +117,13 @@ suite:
 signoff: built-models
 	signoff run signoff/knevra.toml
 
+# Netlist with parasitics that signoff simulates, for the benches and the
+# characteriser
+$(BUILD)/extracted/%.spice: cells/%.mag cells/%.spice
+	signoff extract signoff/knevra.toml $*
+
 # knv_th23_1 sizing bench on the extracted cell
-th23-sizing:
-	signoff extract signoff/knevra.toml knv_th23_1
+th23-sizing: $(BUILD)/extracted/knv_th23_1.spice
 	tclsh bench/th23_sizing.tcl
 
 # knv_th23_1's B falling after 1 ns to 100 us in the state A=0 B=1 C=0

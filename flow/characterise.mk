@@ -32,6 +32,3 @@ $(BUILD)/char/$(1)/%/result.tcl: $(BUILD)/extracted/$(1).spice $(CHAR_SOURCES)
 	@tclsh flow/characterise.tcl run $(1) $$(subst /, ,$$*)
 endef
 $(foreach cell,$(CELLS),$(eval $(call CHAR_CELL_RULE,$(cell))))
-
-$(BUILD)/extracted/%.spice: cells/%.mag cells/%.spice
-	signoff extract signoff/knevra.toml $*

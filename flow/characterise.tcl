@@ -909,9 +909,28 @@ proc char::read_result {path} {
     } else {
         set keys {cell corner pin input_edge output_edge sense slews loads delay transition energy sides swept transients}
     }
+    parse_dict $path $result $keys
+}
+
+# A Tcl dict with comment lines, each key once, holding every key asked for
+proc char::parse_dict {path text keys} {
+    set lines [lmap line [split $text \n] {
+        expr {[string match {#*} [string trimleft $line]] ? "" : $line}
+    }]
+    set text [join $lines \n]
+    if {[catch {llength $text} size] || $size % 2} {
+        error "$path is garbled: it is not a Tcl dict"
+    }
+    set result [dict create]
+    foreach {key value} $text {
+        if {[dict exists $result $key]} {
+            error "$path is garbled: it holds the key $key twice"
+        }
+        dict set result $key $value
+    }
     foreach key $keys {
         if {![dict exists $result $key]} {
-            error "$path has no $key"
+            error "$path has no key $key"
         }
     }
     return $result
@@ -934,11 +953,7 @@ proc char::read_generated {path} {
     if {$first ne "# Written by $generator"} {
         error "$path does not begin with the line of $generator"
     }
-    set body [string range $text [string length $first] end]
-    if {[catch {dict size $body}]} {
-        error "$path is not a Tcl dict"
-    }
-    return $body
+    parse_dict $path [string range $text [string length $first] end] {}
 }
 
 proc char::format_table {rows} {

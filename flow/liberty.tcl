@@ -26,31 +26,7 @@ proc liberty::read_result {path keys} {
     if {![file isfile $path]} {
         error "the result file $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    # The characteriser heads its files with comment lines
-    set lines [lmap line [split $text \n] {
-        expr {[string match {#*} [string trimleft $line]] ? "" : $line}
-    }]
-    set text [join $lines \n]
-    if {[catch {llength $text} size] || $size % 2} {
-        error "$path is garbled: it is not a Tcl dict"
-    }
-    set result [dict create]
-    foreach {key value} $text {
-        if {[dict exists $result $key]} {
-            error "$path is garbled: it holds the key $key twice"
-        }
-        dict set result $key $value
-    }
-    foreach key $keys {
-        if {![dict exists $result $key]} {
-            error "$path has no key $key"
-        }
-    }
-    return $result
+    char::parse_dict $path [char::read_text $path] $keys
 }
 
 proc liberty::number {value what} {

@@ -661,7 +661,16 @@ test char-result-no-key {a result without its energy} -setup {
     char::read_result [file join $folder result.tcl]
 } -cleanup {
     file delete -force $folder
-} -returnCodes error -match glob -result {*result.tcl has no energy}
+} -returnCodes error -match glob -result {*result.tcl has no key energy}
+
+test char-result-twice {a result that gives its transients twice} -setup {
+    set folder [char_folder]
+    char::write_text [file join $folder result.tcl] "[char_case a_rise_result.tcl]\ntransients 1\n"
+} -body {
+    char::read_result [file join $folder result.tcl]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*result.tcl is garbled: it holds the key transients twice}
 
 test char-result-garbled {a result cut short inside the delay table} -setup {
     set folder [char_folder]
@@ -671,7 +680,7 @@ test char-result-garbled {a result cut short inside the delay table} -setup {
     char::read_result [file join $folder result.tcl]
 } -cleanup {
     file delete -force $folder
-} -returnCodes error -match glob -result {*result.tcl is not a Tcl dict}
+} -returnCodes error -match glob -result {*result.tcl is garbled: it is not a Tcl dict}
 
 # Points against decks written by hand. Those start from the operating
 # point with Y held, so they show that the rest settles the cell. B falls at
