@@ -1,6 +1,6 @@
 # Characterisation of the modelled cells, one ngspice run per cell, corner and arc
 
-CHAR_SOURCES := flow/characterise.tcl flow/corners.tcl flow/spice.tcl model/ncl.tcl signoff/knevra.limits.toml
+CHAR_SOURCES := flow/characterise.tcl flow/corners.tcl flow/spice.tcl flow/library.tcl model/ncl.tcl signoff/knevra.limits.toml
 CHAR_JOBS    ?= $(shell nproc)
 
 .PHONY: characterise characterise-targets

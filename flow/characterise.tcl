@@ -79,36 +79,20 @@ namespace eval char {
 source [file join $char::root model ncl.tcl]
 source [file join $char::root flow corners.tcl]
 source [file join $char::root flow spice.tcl]
+source [file join $char::root flow library.tcl]
 
 # Targets
 
-# Cells of the cells list in the sign-off configuration
-proc char::listed_cells {path} {
-    if {![file isfile $path]} {
-        error "the configuration $path does not exist"
-    }
-    set text [read_text $path]
-    if {![regexp -line {^cells\s*=\s*\[(.*)\]\s*$} $text -> list]} {
-        error "$path has no cells list"
-    }
-    set cells {}
-    foreach item [split $list ,] {
-        set item [string trim $item]
-        if {![regexp {^"(\w+)"$} $item -> cell]} {
-            error "$path: '$item' in the cells list is not a quoted cell name"
-        }
-        lappend cells $cell
-    }
-    return $cells
-}
-
+# Cells of the sign-off configuration that the model defines
 proc char::cells {} {
     variable configuration
-    set modelled [ncl::cells]
-    lmap cell [listed_cells $configuration] {
-        if {$cell ni $modelled} continue
-        set cell
+    set cells {}
+    foreach entry [library::cells $configuration] {
+        if {[dict get $entry kind] eq "gate"} {
+            lappend cells [dict get $entry name]
+        }
     }
+    return $cells
 }
 
 proc char::arc_name {arc} {

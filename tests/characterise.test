@@ -134,15 +134,15 @@ test char-targets {the cells of the configuration that the model defines, at eve
 } -result {21 {knv_th23_1/typ_1p20V_25C/A_rise knv_th23_1/typ_1p20V_25C/A_fall knv_th23_1/typ_1p20V_25C/B_rise knv_th23_1/typ_1p20V_25C/B_fall knv_th23_1/typ_1p20V_25C/C_rise knv_th23_1/typ_1p20V_25C/C_fall knv_th23_1/typ_1p20V_25C/static} knv_th23_1/fast_1p32V_m40C/static}
 
 test char-cells-no-list {a configuration without a cells list} -body {
-    char::listed_cells [file join $char_cases no_cells.toml]
-} -returnCodes error -match glob -result {*no_cells.toml has no cells list}
+    library::cells [file join $char_cases no_cells.toml]
+} -returnCodes error -match glob -result {*no_cells.toml has no \[library\] cells list}
 
 test char-cells-garbled {a cell name without quotes} -body {
-    char::listed_cells [file join $char_cases garbled_cells.toml]
-} -returnCodes error -match glob -result {*garbled_cells.toml: 'knv_tap_1' in the cells list is not a quoted cell name}
+    library::cells [file join $char_cases garbled_cells.toml]
+} -returnCodes error -match glob -result {*garbled_cells.toml line 5: 'knv_tap_1' is not a quoted string}
 
 test char-cells-missing {a configuration that does not exist} -body {
-    char::listed_cells [file join $char_cases nokit.toml]
+    library::cells [file join $char_cases nokit.toml]
 } -returnCodes error -match glob -result {the configuration *nokit.toml does not exist}
 
 test char-arcs {one arc for each pin and output edge, with 2 side states rising and 1 falling} -body {
