@@ -323,3 +323,6 @@ proc ncl::condition {name vector {output ""}} {
 
 # Cells of the library
 ncl::define knv_th23_1 -inputs {A B C} -threshold 2
+ncl::define knv_th22_1 -inputs {A B} -threshold 2
+ncl::define knv_th22n_1 -inputs {A B} -threshold 2 -reset RST
+ncl::define knv_th34w2_1 -inputs {A B C D} -weights {2 1 1 1} -threshold 3
