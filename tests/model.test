@@ -68,26 +68,68 @@ test model-reach-1 {Y high with A alone is reached through two asserted inputs} 
     ncl::reach knv_th23_1 {1 0 0} 1
 } -result {{0 0 0} {1 0 0} {1 1 0} {1 0 0}}
 
-# Reset and weights, on cells defined here only
-test model-reset-1 {a reset input forces Y low and has a falling arc} -setup {
-    ncl::define test_th22n -inputs {A B} -threshold 2 -reset RST
-} -body {
+# Side states of every arc, counted by output edge
+proc model_side_counts {cell} {
+    set counts {rise 0 fall 0}
+    foreach arc [ncl::arcs $cell] {
+        dict incr counts [dict get $arc output_edge] [llength [dict get $arc sides]]
+    }
+    return $counts
+}
+
+# TH22, TH22N and TH34W2, against the arc counts of the characterisation plan
+test model-th22-1 {TH22 holds on one input and has one side state an arc} -body {
+    list [ncl::table knv_th22_1] [model_side_counts knv_th22_1] [llength [ncl::hold_states knv_th22_1]]
+} -result {{{{0 0} 0 0} {{0 1} 0 1} {{1 0} 0 1} {{1 1} 1 1}} {rise 2 fall 2} 4}
+
+test model-th22n-1 {RST forces Y low from any state and Y follows TH22 once it falls} -body {
+    list [ncl::next knv_th22n_1 {1 1 1} 1] [ncl::next knv_th22n_1 {1 0 1} 1] \
+        [ncl::next knv_th22n_1 {1 1 0} 0] [ncl::next knv_th22n_1 {1 0 0} 0]
+} -result {0 0 1 0}
+
+test model-th22n-2 {RST rising clears Y from three side states, RST falling sets it from one} -body {
     set arcs {}
-    foreach arc [ncl::arcs test_th22n] {
+    foreach arc [ncl::arcs knv_th22n_1] {
         if {[dict get $arc pin] eq "RST"} {
-            lappend arcs [dict get $arc input_edge] [dict get $arc output_edge] [dict get $arc sense]
+            lappend arcs [list [dict get $arc input_edge] [dict get $arc output_edge] \
+                [dict get $arc sense] [lmap side [dict get $arc sides] {dict get $side vector}]]
         }
     }
-    list [ncl::next test_th22n {1 1 1} 1] $arcs
-} -result {0 {fall rise negative_unate rise fall negative_unate}}
+    list $arcs [model_side_counts knv_th22n_1]
+} -result {{{fall rise negative_unate {{1 1 1}}} {rise fall negative_unate {{0 1 0} {1 0 0} {1 1 0}}}} {rise 3 fall 5}}
 
-test model-weights-1 {weight 2 on A: A and one more input set TH34W2} -setup {
-    ncl::define test_th34w2 -inputs {A B C D} -weights {2 1 1 1} -threshold 3
-} -body {
-    list [ncl::next test_th34w2 {1 1 0 0} 0] [ncl::next test_th34w2 {1 0 0 0} 0] \
-        [llength [ncl::hold_states test_th34w2]]
-} -result {1 0 14}
+test model-th22n-3 {hold states are those of TH22 with RST low} -body {
+    ncl::hold_states knv_th22n_1
+} -result {{{0 1 0} 0} {{0 1 0} 1} {{1 0 0} 0} {{1 0 0} 1}}
 
+test model-th34w2-1 {weight 2 on A: A with one more input sets Y, B C D together set it too} -body {
+    list [ncl::next knv_th34w2_1 {1 1 0 0} 0] [ncl::next knv_th34w2_1 {1 0 0 0} 0] \
+        [ncl::next knv_th34w2_1 {0 1 1 0} 0] [ncl::next knv_th34w2_1 {0 1 1 1} 0] \
+        [ncl::next knv_th34w2_1 {0 0 0 1} 1]
+} -result {1 0 0 1 1}
+
+test model-th34w2-2 {12 rising and 4 falling side states, six of them on A, and 14 hold states} -body {
+    set a 0
+    foreach arc [ncl::arcs knv_th34w2_1] {
+        if {[dict get $arc pin] eq "A" && [dict get $arc output_edge] eq "rise"} {
+            set a [llength [dict get $arc sides]]
+        }
+    }
+    list [model_side_counts knv_th34w2_1] $a [llength [ncl::hold_states knv_th34w2_1]]
+} -result {{rise 12 fall 4} 6 14}
+
+test model-th34w2-3 {a swap of A and B changes the function} -body {
+    ncl::define test_th34w2_swapped -inputs {A B C D} -weights {1 2 1 1} -threshold 3
+    set differ {}
+    foreach vector [ncl::vectors knv_th34w2_1] {
+        if {[ncl::next knv_th34w2_1 $vector 0] != [ncl::next test_th34w2_swapped $vector 0]} {
+            lappend differ $vector
+        }
+    }
+    set differ
+} -result {{0 1 0 1} {0 1 1 0} {1 0 0 1} {1 0 1 0}}
+
+# Majority, on a cell defined here only
 test model-majority-1 {a majority gate has no state and no hold states} -setup {
     ncl::define test_maj3 -kind majority -inputs {A B C} -threshold 2
 } -body {
