@@ -64,11 +64,16 @@ namespace eval char {
     variable edge_agreement 1e-3
     variable coarsest_share 4
 
-    # Static run
+    # Static run. A state whose supply current still moves at the end of
+    # the rest is run again with a longer one. Nodes between two PMOS devices
+    # that are off drift for hundreds of microseconds at the fast corner
+    # (the schematic of knv_th34w2_1 with A, D and Y high is still 3.7% above
+    # its level after 100 us, and settled after 500 us).
     variable capacitance_window 0.5e-9
     variable capacitance_step 20e-12
     variable leakage_interval 20e-6
     variable leakage_agreement 0.01
+    variable leakage_rest 1e-3
 
     # Corner points of the grid, as slew and load indices
     variable corner_points {{0 0} {0 6} {6 0} {6 6}}
@@ -296,14 +301,20 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
 
 # Supply current of a stable state at the end of its rest, read twice, an
 # interval apart, and the two must agree. The grid lies past the end, where
-# nothing moves.
-proc char::leakage_plan {cell corner vector output} {
+# nothing moves. A longer rest, where given, replaces the last one.
+proc char::leakage_plan {cell corner vector output {longer ""}} {
     variable leakage_interval
     variable loads
+    variable rest
 
     set vdd [dict get $corner vdd]
     set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $output]]
     set end [dict get $stimulus time]
+    set describe "leakage in state [state_text $cell $vector $output]"
+    if {$longer ne ""} {
+        set end [expr {$end - $rest + $longer}]
+        append describe ", rest [format %g [expr {$longer * 1e6}]] us"
+    }
     set grid [grid $end 1e-9 1e-9 1e-9 1e-9]
     set measures [dict create \
         early "find i(vdd) at=[number [expr {$end - $leakage_interval}]]" \
@@ -312,8 +323,7 @@ proc char::leakage_plan {cell corner vector output} {
     lassign [checks $cell $end $grid] more prints pins
     dict create kind leakage waves [dict get $stimulus waves] load [expr {[lindex $loads 0] * 1e-12}] \
         grid $grid stop [expr {$end + 2e-9}] measures [dict merge $measures $more] prints $prints pins $pins \
-        vdd $vdd output $output vector $vector \
-        describe "leakage in state [state_text $cell $vector $output]"
+        vdd $vdd output $output vector $vector describe $describe
 }
 
 # A state in which the pin moves and the output stays: the pin low, both
@@ -717,6 +727,26 @@ proc char::arc_figures {plan values} {
         transition [expr {$transition * 1e9}] energy [expr {$energy * 1e12}]
 }
 
+# Whether the two readings of the supply current agree. A current into VDD
+# counts as settled here, so that the figure reports it.
+proc char::settled {values} {
+    variable leakage_agreement
+    set early [expr {-[dict get $values early]}]
+    set late [expr {-[dict get $values late]}]
+    expr {$late <= 0 || abs($early - $late) <= $leakage_agreement * $late}
+}
+
+# Leakage plans whose current has not settled, in the plans' order
+proc char::unsettled {plans values} {
+    set ids {}
+    dict for {id plan} $plans {
+        if {[dict get $plan kind] eq "leakage" && ![settled [dict get $values $id]]} {
+            lappend ids $id
+        }
+    }
+    return $ids
+}
+
 # Leakage power in W
 proc char::leakage_figure {plan values} {
     variable leakage_agreement
@@ -731,7 +761,7 @@ proc char::leakage_figure {plan values} {
     set late [expr {-[dict get $values late]}]
     if {$late <= 0} {
         lappend problems "the supply current is [dict get $values late] A, not drawn from VDD"
-    } elseif {abs($early - $late) > $leakage_agreement * $late} {
+    } elseif {![settled $values]} {
         lappend problems "the supply current moved from $early A to $late A, more than\
             [expr {100 * $leakage_agreement}]%, so it has not settled"
     }
@@ -1089,6 +1119,7 @@ proc char::static_plans {cell corner} {
 # Input capacitance of each pin and leakage of each stable state
 proc char::run_static {cell corner} {
     variable base
+    variable leakage_rest
     set name [dict get $corner name]
     set netlist [netlist $cell]
     set ports [ports $netlist $cell]
@@ -1097,6 +1128,20 @@ proc char::run_static {cell corner} {
 
     set plans [static_plans $cell $corner]
     set values [simulate $folder static "$cell $name static" $cell $corner $ports $plans]
+    set transients [dict size $plans]
+
+    # Leakage that still moves after the rest
+    set again [dict create]
+    foreach id [unsettled $plans $values] {
+        set plan [dict get $plans $id]
+        dict set again $id [leakage_plan $cell $corner [dict get $plan vector] [dict get $plan output] $leakage_rest]
+    }
+    if {[dict size $again]} {
+        set values [dict merge $values [simulate $folder settle "$cell $name static, longer rest" \
+            $cell $corner $ports $again]]
+        set plans [dict merge $plans $again]
+        incr transients [dict size $again]
+    }
 
     set problems {}
     set capacitance [dict create]
@@ -1116,8 +1161,8 @@ proc char::run_static {cell corner} {
         error [join $problems \n]
     }
     write_result [file join $folder result.tcl] [dict create cell $cell corner $name \
-        capacitance $capacitance leakage $leakage transients [dict size $plans]]
-    return [dict size $plans]
+        capacitance $capacitance leakage $leakage transients $transients]
+    return $transients
 }
 
 # One target, CELL CORNER ARC or CELL CORNER static, with its time

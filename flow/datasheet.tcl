@@ -29,29 +29,181 @@ proc datasheet::description {cell} {
     set model [ncl::cell $cell]
     set inputs [dict get $model inputs]
     set threshold [dict get $model threshold]
+    set weights [dict get $model weights]
     set output [ncl::output $cell]
-    set text "$output is asserted once at least [words $threshold] of the\
-        [words [llength $inputs]] inputs [series $inputs] are asserted"
+    set weighted [expr {[lsort -unique $weights] ne "1"}]
+    if {$weighted} {
+        set text "$output is asserted once the weighted count of the asserted inputs\
+            [series $inputs] reaches [words $threshold]"
+    } elseif {$threshold == [llength $inputs] && $threshold == 2} {
+        set text "$output is asserted once both inputs [series $inputs] are asserted"
+    } elseif {$threshold == [llength $inputs]} {
+        set text "$output is asserted once all [words $threshold] inputs [series $inputs] are asserted"
+    } else {
+        set text "$output is asserted once at least [words $threshold] of the\
+            [words [llength $inputs]] inputs [series $inputs] are asserted"
+    }
     if {[ncl::has_state $cell]} {
         append text ", and it stays asserted until every input is de-asserted\
             again. In between the gate holds its output, which is its hysteresis."
     } else {
         append text ", and de-asserted otherwise."
     }
-    set weighted {}
-    foreach input $inputs weight [dict get $model weights] {
-        if {$weight != 1} {
-            lappend weighted "$input counts [words $weight] times"
+    if {$weighted} {
+        set counts {}
+        foreach weight [lsort -integer -decreasing -unique $weights] {
+            set named {}
+            foreach input $inputs other $weights {
+                if {$other == $weight} {
+                    lappend named $input
+                }
+            }
+            lappend counts "[series $named] [times $weight [llength $named]]"
         }
-    }
-    if {[llength $weighted]} {
-        append text " In that count [series $weighted]."
+        append text " In that count [series $counts], so the smallest sets of\
+            asserted inputs that assert $output are [series [set_terms $cell]]."
     }
     if {[dict get $model reset] ne ""} {
         append text " [dict get $model reset] forces $output low while it is high."
     }
     regsub -all {\s+} $text " " text
     return $text
+}
+
+# How often an input of a weight counts, for one input or several
+proc datasheet::times {weight count} {
+    set verb [expr {$count == 1 ? "counts" : "count"}]
+    switch -- $weight {
+        1 { return "$verb once[expr {$count > 1 ? " each" : ""}]" }
+        2 { return "$verb twice" }
+        default { return "$verb [words $weight] times" }
+    }
+}
+
+# Data inputs of a cell, without its reset
+proc datasheet::data_pins {cell} {
+    dict get [ncl::cell $cell] inputs
+}
+
+# Smallest sets of asserted data inputs that assert the output, each as a
+# term such as A&B, those with the first inputs first
+proc datasheet::set_terms {cell} {
+    set data [llength [data_pins $cell]]
+    set threshold [dict get [ncl::cell $cell] threshold]
+    set terms {}
+    foreach vector [ncl::vectors $cell] {
+        if {[ncl::reset_value $cell $vector] || [ncl::count $cell $vector] < $threshold} {
+            continue
+        }
+        set smallest 1
+        for {set index 0} {$index < $data} {incr index} {
+            if {[lindex $vector $index] && [ncl::count $cell [ncl::flip $vector $index]] >= $threshold} {
+                set smallest 0
+            }
+        }
+        if {$smallest} {
+            set names {}
+            foreach pin [data_pins $cell] value $vector {
+                if {$value} {
+                    lappend names $pin
+                }
+            }
+            lappend terms [join $names &]
+        }
+    }
+    return [lreverse $terms]
+}
+
+# Data inputs whose falling edge races the release of the reset: the inputs
+# assert the output as RST falls, and the input's fall leaves a state that
+# holds the output. Each is a pair of the input and the other asserted ones.
+proc datasheet::release_races {cell} {
+    set data [data_pins $cell]
+    set races {}
+    foreach vector [ncl::vectors $cell] {
+        if {[ncl::reset_value $cell $vector] || ![ncl::next $cell $vector 0]} {
+            continue
+        }
+        for {set index 0} {$index < [llength $data]} {incr index} {
+            if {![lindex $vector $index]} {
+                continue
+            }
+            set after [ncl::flip $vector $index]
+            if {[ncl::next $cell $after 0] == 0 && [ncl::next $cell $after 1] == 1} {
+                set others {}
+                foreach pin $data value $vector {
+                    if {$value && $pin ne [lindex $data $index]} {
+                        lappend others $pin
+                    }
+                }
+                lappend races [list [lindex $data $index] $others]
+            }
+        }
+    }
+    return $races
+}
+
+# Reset section: release, the races of the release, and the reset's delay,
+# transition and energy
+proc datasheet::reset_lines {cell groups names slew table_loads nominal_load} {
+    set reset [dict get [ncl::cell $cell] reset]
+    set output [ncl::output $cell]
+    set data [data_pins $cell]
+    set lines [list "## Reset" ""]
+    lappend lines "$reset is active high and holds $output low whatever [series $data] do.\
+        When $reset falls, the gate goes on from $output low, so $output rises if\
+        [join [set_terms $cell] { or }] holds and stays low otherwise." ""
+
+    set races [release_races $cell]
+    if {[llength $races]} {
+        set cases [lmap race $races {
+            lassign $race pin others
+            string cat "$pin falls while [series $others] " [expr {[llength $others] == 1 ? "is" : "are"}] " asserted"
+        }]
+        set text "$reset must not fall at the same time as [join $cases {, or as }].\
+            Released first, $reset lets $output rise, and the hysteresis keeps it high after the fall.\
+            Released after the fall, it leaves $output low. In between, $output can end at either level\
+            after a runt pulse. The window grows with the load on $output, because $output drives the hold\
+            devices, so the Liberty carries no recovery or removal constraint for it. It cannot arise where\
+            the data inputs stay de-asserted while $reset is high, as in the register bits."
+        regsub -all {\s+} $text " " text
+        lappend lines $text ""
+    }
+
+    lappend lines [format "Delays and transitions from %s at an input slew of %s ps, each in the slowest state of %s." \
+        $reset [picoseconds $slew] [series $data]] ""
+    set load_header [lmap load $table_loads {format "%s fF" [format %g [expr {$load * 1000.0}]]}]
+    set edges [list "$reset rise, $output fall" fall "$reset fall, $output rise" rise]
+    foreach {title kind} {Delay cell Transition transition} {
+        lappend lines "### Reset [string tolower $title] (ps)" ""
+        lappend lines [row [concat {Corner Edges} $load_header]] [rule [expr {[llength $table_loads] + 2}]]
+        foreach name $names {
+            foreach {label edge} $edges {
+                set table_kind [expr {$kind eq "cell" ? "cell_$edge" : "${edge}_transition"}]
+                set cells [list $name $label]
+                foreach load $table_loads {
+                    lassign [worst [dict get $groups $name] $cell [list $reset] $table_kind $slew $load] value
+                    lappend cells [picoseconds $value]
+                }
+                lappend lines [row $cells]
+            }
+        }
+        lappend lines ""
+    }
+
+    lappend lines "### Reset energy (fJ)" ""
+    lappend lines [format "Internal energy of the edges of %s that %s makes, in fJ, at an input slew of %s ps and a load of %s fF." \
+        $output $reset [picoseconds $slew] [format %g [expr {$nominal_load * 1000.0}]]] ""
+    lappend lines [row [list Corner "$output rise" "$output fall"]] [rule 3]
+    foreach name $names {
+        set cells [list $name]
+        foreach edge {rise fall} {
+            lassign [worst [dict get $groups $name] $cell [list $reset] ${edge}_power $slew $nominal_load] value
+            lappend cells [femto $value]
+        }
+        lappend lines [row $cells]
+    }
+    return $lines
 }
 
 # Libraries of every corner, each checked against its corner's voltage and
@@ -76,14 +228,14 @@ proc datasheet::libraries {folder corners} {
     return $libraries
 }
 
-# Greatest value over the input pins of one table kind at one point, with
+# Greatest value over some input pins of one table kind at one point, with
 # the pin that gives it (the first pin on a tie)
-proc datasheet::worst {cell_group cell kind slew load} {
+proc datasheet::worst {cell_group cell pins kind slew load} {
     set output [ncl::output $cell]
     set type [expr {[string match *_power $kind] ? "internal_power" : "timing"}]
     set best ""
     set best_pin ""
-    foreach pin [ncl::pins $cell] {
+    foreach pin $pins {
         set group [libreader::related $cell_group $output $type $pin]
         if {[catch {libreader::lookup [libreader::table [libreader::group $group $kind]] $slew $load} value]} {
             error "cell $cell, pin $pin: $value"
@@ -177,6 +329,8 @@ proc datasheet::text {cell args} {
     }
     set output [ncl::output $cell]
     set pins [ncl::pins $cell]
+    set data [data_pins $cell]
+    set reset [dict get [ncl::cell $cell] reset]
 
     set lines [list "<!-- Generated by flow/datasheet.tcl from model/ncl.tcl, lef/$cell.lef and the Liberty of every corner. Do not edit. -->"]
     lappend lines "# $cell" ""
@@ -187,6 +341,9 @@ proc datasheet::text {cell args} {
     lappend lines [row [concat $pins [list $output]]] [rule [expr {[llength $pins] + 1}]]
     foreach entry [ncl::table $cell] {
         lassign $entry vector low high
+        if {[ncl::reset_value $cell $vector]} {
+            continue
+        }
         if {$low == $high} {
             set next $low
         } elseif {$low == 0 && $high == 1} {
@@ -195,6 +352,10 @@ proc datasheet::text {cell args} {
             error "the model of $cell inverts its stored output for inputs $vector"
         }
         lappend lines [row [concat $vector [list $next]]]
+    }
+    if {$reset ne ""} {
+        set level [ncl::next $cell [concat [lrepeat [llength $data] 0] 1] 0]
+        lappend lines [row [concat [lrepeat [llength $data] any] [list 1 $level]]]
     }
     lappend lines ""
 
@@ -224,9 +385,16 @@ proc datasheet::text {cell args} {
 
     # Timing
     lappend lines "## Timing" ""
+    set over "the input pins"
+    if {$reset ne ""} {
+        set over "the data inputs [series $data]"
+    }
     lappend lines [format "Delays run from 50%% of the input to 50%% of %s, and transitions from 20%% to 80%%,\
-        with an input slew of %s ps. Each figure is the largest over the input pins, and the pin that gives it is named in parentheses." \
-        $output [picoseconds $slew]]
+        with an input slew of %s ps. Each figure is the largest over %s, and the pin that gives it is named in parentheses." \
+        $output [picoseconds $slew] $over]
+    if {$reset ne ""} {
+        lappend lines "" "$reset has its own tables under Reset."
+    }
     lappend lines ""
     set load_header [lmap load $table_loads {format "%s fF" [format %g [expr {$load * 1000.0}]]}]
     foreach {title kind} {Delay cell Transition transition} {
@@ -238,7 +406,7 @@ proc datasheet::text {cell args} {
                 set table_kind [expr {$kind eq "cell" ? "cell_$edge" : "${edge}_transition"}]
                 set cells [list $name $edge]
                 foreach load $table_loads {
-                    lassign [worst [dict get $groups $name] $cell $table_kind $slew $load] value pin
+                    lassign [worst [dict get $groups $name] $cell $data $table_kind $slew $load] value pin
                     lappend cells "[picoseconds $value] ($pin)"
                 }
                 lappend lines [row $cells]
@@ -250,14 +418,14 @@ proc datasheet::text {cell args} {
     # Energy
     lappend lines "## Energy" ""
     lappend lines [format "Internal energy of one edge of %s, in fJ, at an input slew of %s ps and a load of %s fF.\
-        The energy that charges the load is left out, and each figure is the largest over the input pins." \
-        $output [picoseconds $slew] [format %g [expr {$nominal_load * 1000.0}]]]
+        The energy that charges the load is left out, and each figure is the largest over %s." \
+        $output [picoseconds $slew] [format %g [expr {$nominal_load * 1000.0}]] $over]
     lappend lines ""
     lappend lines [row [list Corner "$output rise" "$output fall"]] [rule 3]
     foreach name $names {
         set cells [list $name]
         foreach edge {rise fall} {
-            lassign [worst [dict get $groups $name] $cell ${edge}_power $slew $nominal_load] value pin
+            lassign [worst [dict get $groups $name] $cell $data ${edge}_power $slew $nominal_load] value pin
             lappend cells "[femto $value] ($pin)"
         }
         lappend lines [row $cells]
@@ -273,6 +441,10 @@ proc datasheet::text {cell args} {
         lassign [leakage [dict get $groups $name]] mean least greatest
         lappend lines [row [list $name [format %.1f $mean] \
             [format "%.1f (%s)" {*}$least] [format "%.1f (%s)" {*}$greatest]]]
+    }
+
+    if {$reset ne ""} {
+        lappend lines "" {*}[reset_lines $cell $groups $names $slew $table_loads $nominal_load]
     }
     return "[join $lines \n]\n"
 }

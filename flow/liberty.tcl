@@ -252,11 +252,22 @@ proc liberty::area {width height} {
 }
 
 # Statetable rows: one row with the node as - where the vector sets the
-# output whatever it holds, and a row for each held value otherwise
+# output whatever it holds, and a row for each held value otherwise. A reset
+# takes one row of its own with every data input as -, and the rows below
+# have it low.
 proc liberty::statetable_rows {cell} {
     set rows {}
+    set reset [expr {[dict get [ncl::cell $cell] reset] ne ""}]
+    set data [llength [dict get [ncl::cell $cell] inputs]]
+    if {$reset} {
+        set level [ncl::next $cell [concat [lrepeat $data 0] 1] 0]
+        lappend rows "[join [lrepeat $data -]] H : - : [lindex {L H} $level]"
+    }
     foreach row [ncl::table $cell] {
         lassign $row vector low high
+        if {$reset && [lindex $vector end]} {
+            continue
+        }
         set inputs [join [lmap value $vector {lindex {L H} $value}]]
         if {$low == $high} {
             lappend rows "$inputs : - : [lindex {L H} $low]"

@@ -17,10 +17,13 @@ proc verilog::primitive_name {cell} {
 
 # UDP rows: an explicit row where the vector sets or clears the output
 # whatever it holds, and a kept output (-) where the model holds it. A row
-# with ? in the state column also resolves the unset initial state.
+# with ? in the state column also resolves the unset initial state. A reset
+# takes one row with ? on every data input, so that it clears the output
+# while the data inputs are still x, and the rows below have it low.
 proc verilog::primitive_lines {cell} {
     set pins [ncl::pins $cell]
     set output [ncl::output $cell]
+    set reset [expr {[dict get [ncl::cell $cell] reset] ne ""}]
     set lines [list "primitive [primitive_name $cell] ([join [concat [list $output] $pins] {, }]);"]
     lappend lines "    output $output;"
     lappend lines "    input [join $pins {, }];"
@@ -28,8 +31,15 @@ proc verilog::primitive_lines {cell} {
     lappend lines ""
     lappend lines "    table"
     lappend lines "    // [join $pins { }] : $output : $output+"
+    if {$reset} {
+        set data [llength [dict get [ncl::cell $cell] inputs]]
+        lappend lines "       [join [lrepeat $data ?]] 1 : ? : [ncl::next $cell [concat [lrepeat $data 0] 1] 0];"
+    }
     foreach row [ncl::table $cell] {
         lassign $row vector low high
+        if {$reset && [lindex $vector end]} {
+            continue
+        }
         set inputs [join $vector " "]
         if {$low == $high} {
             lappend lines "       $inputs : ? : $low;"

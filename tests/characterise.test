@@ -128,10 +128,21 @@ proc char_figures {side delay_of} {
 }
 
 # Targets and arcs
-test char-targets {the cells of the configuration that the model defines, at every corner} -body {
+# Targets of a configuration with the four gates, so that the list does not
+# follow the cells drawn so far
+test char-targets {the cells of the configuration that the model defines, at every corner} -setup {
+    set saved $char::configuration
+    set char::configuration [file join $char_cases four_gates.toml]
+} -body {
     set targets [char::targets]
-    list [llength $targets] [lrange $targets 0 6] [lindex $targets end]
-} -result {21 {knv_th23_1/typ_1p20V_25C/A_rise knv_th23_1/typ_1p20V_25C/A_fall knv_th23_1/typ_1p20V_25C/B_rise knv_th23_1/typ_1p20V_25C/B_fall knv_th23_1/typ_1p20V_25C/C_rise knv_th23_1/typ_1p20V_25C/C_fall knv_th23_1/typ_1p20V_25C/static} knv_th23_1/fast_1p32V_m40C/static}
+    set counts [lmap cell {knv_th23_1 knv_th22_1 knv_th22n_1 knv_th34w2_1} {
+        llength [lsearch -all -glob $targets $cell/*]
+    }]
+    list [llength $targets] $counts [lrange $targets 0 6] \
+        [lsearch -all -inline -glob $targets knv_th22n_1/slow_1p08V_125C/*] [lindex $targets end]
+} -cleanup {
+    set char::configuration $saved
+} -result {84 {21 15 21 27} {knv_th23_1/typ_1p20V_25C/A_rise knv_th23_1/typ_1p20V_25C/A_fall knv_th23_1/typ_1p20V_25C/B_rise knv_th23_1/typ_1p20V_25C/B_fall knv_th23_1/typ_1p20V_25C/C_rise knv_th23_1/typ_1p20V_25C/C_fall knv_th23_1/typ_1p20V_25C/static} {knv_th22n_1/slow_1p08V_125C/A_rise knv_th22n_1/slow_1p08V_125C/A_fall knv_th22n_1/slow_1p08V_125C/B_rise knv_th22n_1/slow_1p08V_125C/B_fall knv_th22n_1/slow_1p08V_125C/RST_rise knv_th22n_1/slow_1p08V_125C/RST_fall knv_th22n_1/slow_1p08V_125C/static} knv_th34w2_1/fast_1p32V_m40C/static}
 
 test char-cells-no-list {a configuration without a cells list} -body {
     library::cells [file join $char_cases no_cells.toml]
@@ -148,6 +159,25 @@ test char-cells-missing {a configuration that does not exist} -body {
 test char-arcs {one arc for each pin and output edge, with 2 side states rising and 1 falling} -body {
     lmap {name arc} [char::arcs knv_th23_1] {list $name [llength [dict get $arc sides]]}
 } -result {{A_rise 2} {A_fall 1} {B_rise 2} {B_fall 1} {C_rise 2} {C_fall 1}}
+
+# RST_rise is Y rising as RST falls, and RST_fall is Y falling as RST rises
+test char-arcs-reset {knv_th22n_1: RST lowers Y from three side states and raises it from one} -body {
+    set arcs [char::arcs knv_th22n_1]
+    list [lmap {name arc} $arcs {list $name [dict get $arc input_edge] [llength [dict get $arc sides]]}] \
+        [lmap side [dict get $arcs RST_fall sides] {list [dict get $side vector] [dict get $side output]}] \
+        [lmap side [dict get $arcs RST_rise sides] {list [dict get $side vector] [dict get $side output]}]
+} -result {{{A_rise rise 1} {A_fall fall 1} {B_rise rise 1} {B_fall fall 1} {RST_rise fall 1} {RST_fall rise 3}} {{{0 1 0} 1} {{1 0 0} 1} {{1 1 0} 1}} {{{1 1 1} 0}}}
+
+test char-arcs-weighted {knv_th34w2_1: A rises into Y from six side states, B, C and D from two each} -body {
+    lmap {name arc} [char::arcs knv_th34w2_1] {list $name [llength [dict get $arc sides]]}
+} -result {{A_rise 6} {A_fall 1} {B_rise 2} {B_fall 1} {C_rise 2} {C_fall 1} {D_rise 2} {D_fall 1}}
+
+test char-stimulus-reset {RST falls from A and B high with Y cleared: A, B and RST rise first} -body {
+    set arc [dict get [char::arcs knv_th22n_1] RST_rise]
+    set plan [char::arc_plan knv_th22n_1 $char_typ $arc [lindex [dict get $arc sides] 0] 0.0186 0.001]
+    list [lmap pin {A B RST} {lindex [dict get $plan waves $pin] end}] [dict get $plan from] [dict get $plan describe] \
+        [regexp {^trig v\(rst\) val=0.6 fall=1 td=\S+ targ v\(y\) val=0.6 rise=1 td=\S+$} [dict get $plan measures delay]]
+} -result {{1.2 1.2 0.0} 0 {slew 0.0186 ns, load 0.001 pF, state A&B&RST&!Y} 1}
 
 # Stimulus and measures
 test char-stimulus-fall {A falls from A alone with Y high: A and B rise, B falls, each followed by the rest} -body {
@@ -556,6 +586,98 @@ test char-capacitance-output-moved {Y rising while the pin moves} -body {
     char::capacitance_figure $plan [dict replace [char_ideal $plan 0 0 -4.8e-15] end 1.2]
 } -returnCodes error -result {the output is 1.2 V at the end, not held at 0.0 V}
 
+test char-capacitance-reset {RST moves with A and B low and Y low, and Y stays low} -body {
+    lmap edge {rise fall} {
+        dict get [char::capacitance_plan knv_th22n_1 $char_typ RST $edge] describe
+    }
+} -result {{capacitance of RST, rise, state !A&!B&!RST&!Y} {capacitance of RST, fall, state !A&!B&RST&!Y}}
+
+test char-leakage-reset {one leakage plan for each stable state, four of them with RST high} -body {
+    set plans [char::static_plans knv_th22n_1 $char_typ]
+    set states {}
+    dict for {id plan} $plans {
+        if {[dict get $plan kind] eq "leakage"} {
+            lappend states [string range [dict get $plan describe] 17 end]
+        }
+    }
+    list [llength $states] [lsearch -all -inline -glob $states *&RST&*]
+} -result {10 {!A&!B&RST&!Y !A&B&RST&!Y A&!B&RST&!Y A&B&RST&!Y}}
+
+# Leakage that settles slowly
+test char-settled-inside-limit {two readings 0.99% apart have settled, and a current into VDD is left to the figure} -body {
+    list [char::settled {early -2.0198e-10 late -2e-10}] [char::settled {early -1.9802e-10 late -2e-10}] \
+        [char::settled {early -1e-10 late 2e-10}]
+} -result {1 1 1}
+
+test char-settled-past-limit {two readings 1.01% apart have not settled, in either order} -body {
+    list [char::settled {early -2.0202e-10 late -2e-10}] [char::settled {early -1.9798e-10 late -2e-10}]
+} -result {0 0}
+
+proc char_static_values {plans} {
+    set values [dict create]
+    dict for {id plan} $plans {
+        dict set values $id [char_ideal $plan]
+    }
+    return $values
+}
+
+test char-unsettled-one {of two leakage states 1.01% and 0.99% apart the first is run again, and no capacitance} -body {
+    set plans [char::static_plans knv_th23_1 $char_typ]
+    set values [char_static_values $plans]
+    dict set values leakage2 early -2.0202e-10
+    dict set values leakage3 early -2.0198e-10
+    dict set values A_rise early -3e-10
+    char::unsettled $plans $values
+} -result leakage2
+
+test char-unsettled-reversed {the same with the two states' readings exchanged} -body {
+    set plans [char::static_plans knv_th23_1 $char_typ]
+    set values [char_static_values $plans]
+    dict set values leakage2 early -2.0198e-10
+    dict set values leakage3 early -2.0202e-10
+    char::unsettled $plans $values
+} -result leakage3
+
+test char-leakage-longer {the longer rest reads the current 1 ms after the last change} -body {
+    set short [char::leakage_plan knv_th34w2_1 $char_typ {1 0 0 1} 1]
+    set long [char::leakage_plan knv_th34w2_1 $char_typ {1 0 0 1} 1 1e-3]
+    list [dict get $short measures late] [dict get $long measures early] [dict get $long measures late] \
+        [dict get $long describe] [expr {[dict get $long waves] eq [dict get $short waves]}]
+} -result {{find i(vdd) at=0.0002000002} {find i(vdd) at=0.0010800002} {find i(vdd) at=0.0011000002} {leakage in state A&!B&!C&D&Y, rest 1000 us} 1}
+
+# The schematic of knv_th34w2_1 at the fast corner: with A and D high and Y
+# high the current still moves by 1.4% over the last 20 us of the rest, so
+# that state alone is run again, and its figure agrees with a deck by hand
+# that reads the current 1 ms after D rose
+test char-static-longer-rest {knv_th34w2_1 at the fast corner, one state run again with the longer rest} -setup {
+    set folder [char_folder]
+    set hand [char_folder]
+    set saved [list $char::base $char::extracted]
+    set char::base $folder
+    set char::extracted $char_cases
+    spice::prepare $hand [file join $char_cases knv_th34w2_1.spice]
+    file copy [file join $char_cases by_hand_leakage.sp] $hand
+} -body {
+    lassign [char::run knv_th34w2_1 fast_1p32V_m40C static] transients
+    set static [file join $folder knv_th34w2_1 fast_1p32V_m40C static]
+    set again [regexp -all -inline {knevra transient (\S+) begin} [char::read_text [file join $static settle.sp]]]
+    set leakage [dict create]
+    foreach entry [dict get [char::read_result [file join $static result.tcl]] leakage] {
+        dict set leakage [dict get $entry when] [dict get $entry power_pw]
+    }
+    set problem [char::ngspice $hand by_hand_leakage]
+    if {$problem ne ""} {
+        error $problem
+    }
+    regexp -line {^current\s+=\s+(\S+)} [char::read_text [file join $hand by_hand_leakage.log]] -> current
+    set by_hand [expr {-1.32 * $current * 1e12}]
+    list $transients [lmap {line id} $again {set id}] [dict size $leakage] \
+        [expr {abs([dict get $leakage A&!B&!C&D&Y] - $by_hand) <= 0.001 * $by_hand}]
+} -cleanup {
+    lassign $saved char::base char::extracted
+    file delete -force $folder $hand
+} -result {32 leakage17 23 1}
+
 # The slowest side state, from delays at the four corner points
 test char-slowest-first {the first side slower everywhere} -body {
     char::slowest_sides {{0.2 0.9 0.5 1.3} {0.1 0.8 0.4 1.2}}
@@ -611,6 +733,49 @@ test char-tables-each-side-slower-reversed {the same with the sides' roles excha
     list [lindex [dict get $tables delay] 6 0] [lindex [dict get $tables transition] 6 0] [lindex [dict get $tables energy] 6 0] \
         [lindex [dict get $tables delay] 0 6] [lindex [dict get $tables transition] 0 6] [lindex [dict get $tables energy] 0 6]
 } -result {2.0 1 2 1.0 11 102}
+
+# knv_th22n_1's RST_fall has three side states: A alone, B alone, and both
+test char-reset-slowest-middle {of RST_fall's three sides the second slower everywhere} -body {
+    char::slowest_sides {{0.1 0.5 0.3 0.9} {0.2 0.6 0.4 1.0} {0.15 0.55 0.35 0.95}}
+} -result 1
+
+test char-reset-slowest-first {the same delays with the second and first sides exchanged} -body {
+    char::slowest_sides {{0.2 0.6 0.4 1.0} {0.1 0.5 0.3 0.9} {0.15 0.55 0.35 0.95}}
+} -result 0
+
+test char-reset-slowest-last {the same delays in the reverse order} -body {
+    char::slowest_sides {{0.15 0.55 0.35 0.95} {0.1 0.5 0.3 0.9} {0.2 0.6 0.4 1.0}}
+} -result 2
+
+test char-reset-slowest-spread {the last side slower at one corner point and the first at the others} -body {
+    list [char::slowest_sides {{0.3 0.7 0.5 1.0} {0.1 0.5 0.3 0.9} {0.2 0.6 0.4 1.1}}] \
+        [char::slowest_sides {{0.2 0.6 0.4 1.1} {0.1 0.5 0.3 0.9} {0.3 0.7 0.5 1.0}}]
+} -result {{0 1 2} {0 1 2}}
+
+# Side 2 is slowest below the diagonal, side 0 above it and side 1 nowhere
+test char-reset-tables-three {every point keeps the slowest of three sides} -body {
+    set figures [dict merge \
+        [char_figures 0 {apply {{row column} {expr {$row < $column ? 2.0 : 1.0}}}}] \
+        [char_figures 1 {apply {{row column} {expr {1.5}}}}] \
+        [char_figures 2 {apply {{row column} {expr {$row > $column ? 3.0 : 0.5}}}}]]
+    set tables [char::tables {0 1 2} $figures]
+    lmap point {{6 0} {0 6} {3 3}} {
+        lassign $point row column
+        lmap name {delay transition energy} {lindex [dict get $tables $name] $row $column}
+    }
+} -result {{3.0 21 202} {2.0 1 2} {1.5 11 102}}
+
+test char-reset-tables-three-reversed {the same with the first and last sides' roles exchanged} -body {
+    set figures [dict merge \
+        [char_figures 0 {apply {{row column} {expr {$row > $column ? 3.0 : 0.5}}}}] \
+        [char_figures 1 {apply {{row column} {expr {1.5}}}}] \
+        [char_figures 2 {apply {{row column} {expr {$row < $column ? 2.0 : 1.0}}}}]]
+    set tables [char::tables {0 1 2} $figures]
+    lmap point {{6 0} {0 6} {3 3}} {
+        lassign $point row column
+        lmap name {delay transition energy} {lindex [dict get $tables $name] $row $column}
+    }
+} -result {{3.0 1 2} {2.0 21 202} {1.5 11 102}}
 
 test char-tables-missing-point {a swept side without one point} -body {
     set figures [char_figures 0 {apply {{row column} {expr {1.0}}}}]
@@ -762,8 +927,14 @@ test char-make-dry-run {make runs every target and then the time of each cell an
             set ::env($name) $value
         }
     }
-    list [llength [regexp -all -line -inline {^tclsh flow/characterise.tcl run knv_th23_1 \S+ \S+$} $output]] \
-        [regexp -all -line -inline {^tclsh flow/characterise.tcl summary .*$} $output]
-} -result {21 {{tclsh flow/characterise.tcl summary knv_th23_1 fast_1p32V_m40C} {tclsh flow/characterise.tcl summary knv_th23_1 slow_1p08V_125C} {tclsh flow/characterise.tcl summary knv_th23_1 typ_1p20V_25C}}}
+    set targets [char::targets]
+    set runs [lmap line [regexp -all -line -inline {^tclsh flow/characterise.tcl run \S+ \S+ \S+$} $output] {
+        join [lrange $line 3 end] /
+    }]
+    set groups [lsort -unique [lmap target $targets {join [lrange [split $target /] 0 1]}]]
+    set summaries [regexp -all -line -inline {^tclsh flow/characterise.tcl summary .*$} $output]
+    list [llength $targets] [expr {[lsort $runs] eq [lsort $targets]}] \
+        [expr {$summaries eq [lmap group $groups {string cat "tclsh flow/characterise.tcl summary " $group}]}]
+} -match glob -result {* 1 1}
 
 cleanupTests

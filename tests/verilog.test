@@ -332,6 +332,89 @@ test verilog-bad-8 {a delay of zero at the nominal point fails} -body {
     verilog_failure -liberty $path
 } -result {cell knv_th23_1: the rise delay of pin A at 0.0186 ns and 0.005 pF is 0.0 ns}
 
+# Reset gate from its own case results
+set verilog_reset_lib [file join $verilog_built lib reset_typ.lib]
+library::write_file $verilog_reset_lib [liberty::library typ_1p20V_25C -results [file join $verilog_cases char] \
+    -config [file join $verilog_cases reset.toml] -lef [file join $verilog_cases lef]]
+set verilog_reset_v [file join $verilog_built reset.v]
+library::write_file $verilog_reset_v [verilog::models -liberty $verilog_reset_lib \
+    -config [file join $verilog_cases reset.toml]]
+
+# Rows of a primitive's table
+proc verilog_rows {text cell} {
+    if {![regexp "primitive ${cell}_state .*?table\\n(.*?)\\n\\s*endtable" $text -> table]} {
+        error "no table of ${cell}_state"
+    }
+    lmap line [lrange [split $table \n] 1 end] {string trim $line}
+}
+
+# Y after each of a list of input vectors of knv_th22n_1, which may hold x
+proc verilog_reset_steps {verilog vectors} {
+    set folder [verilog_folder]
+    set lines [list "`timescale 1ns/1ps" "module steps;" "    reg A, B, RST;" "    wire Y;" \
+        "    knv_th22n_1 dut (.A(A), .B(B), .RST(RST), .Y(Y));" "    initial begin"]
+    foreach vector $vectors {
+        lappend lines "        {A, B, RST} = 3'b[join $vector {}]; #10 \$display(\"%b\", Y);"
+    }
+    lappend lines "        \$finish;" "    end" "endmodule"
+    try {
+        verilog_save [file join $folder steps.v] "[join $lines \n]\n"
+        exec iverilog -gspecify -o [file join $folder steps.vvp] [file join $folder steps.v] $verilog 2>@1
+        set output [exec vvp -n [file join $folder steps.vvp] 2>@1]
+    } finally {
+        file delete -force $folder
+    }
+    regexp -all -inline -line {^[01xz]$} $output
+}
+
+test verilog-reset-1 {one reset row with every data input as ?, then the rows with RST low} -body {
+    verilog_rows [verilog_text $verilog_reset_v] knv_th22n_1
+} -result {{? ? 1 : ? : 0;} {0 0 0 : ? : 0;} {0 1 0 : ? : -;} {1 0 0 : ? : -;} {1 1 0 : ? : 1;}}
+
+test verilog-reset-2 {every walk of knv_th22n_1 agrees in Icarus} -body {
+    list [llength [ncl::walks knv_th22n_1]] [verilog_walk_differences $verilog_reset_v knv_th22n_1]
+} -result {34 {}}
+
+test verilog-reset-3 {RST clears Y while A and B are x, and Y follows A and B once they are known} -body {
+    verilog_reset_steps $verilog_reset_v {xx1 xx0 111 110 100 000 010 011 110}
+} -result {0 x 0 1 1 0 0 0 1}
+
+test verilog-reset-4 {a UDP without the reset row is caught by the walks} -body {
+    set path [file join $verilog_built no_reset_row.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_reset_v] "       ? ? 1 : ? : 0;\n" ""]
+    lsort -unique [lmap difference [verilog_walk_differences $path knv_th22n_1] {lindex $difference 4}]
+} -result x
+
+test verilog-reset-5 {a reset row that sets Y is caught by the walks} -body {
+    set path [file join $verilog_built reset_sets.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_reset_v] "? ? 1 : ? : 0;" "? ? 1 : ? : 1;"]
+    lsort -unique [lmap difference [verilog_walk_differences $path knv_th22n_1] {lrange $difference 2 4}]
+} -result {{{0 0 1} 0 1} {{0 1 0} 0 1} {{0 1 1} 0 1} {{1 0 0} 0 1} {{1 0 1} 0 1} {{1 1 1} 0 1}}
+
+test verilog-reset-6 {a garbled RST entry does not compile} -body {
+    set path [file join $verilog_built garbled_reset.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_reset_v] "? ? 1 : ? : 0;" "? ? 2 : ? : 0;"]
+    verilog_walk_differences $path knv_th22n_1
+} -returnCodes error -match glob -result {iverilog failed: *}
+
+# The case delays grow by 0.4 ns per ns of slew and 4 ns per pF, from
+# 0.05 ns plus 0.01 ns for each pin (A 1, B 2, RST 3) and 0.005 ns for
+# each edge (rise 1, fall 2)
+test verilog-reset-specify {RST's specify delays are the Y rise and fall of its tables at the nominal point} -body {
+    set specify [verilog_specify [verilog_text $verilog_reset_v] knv_th22n_1]
+    set problems {}
+    foreach pin {A B RST} digit {1 2 3} {
+        foreach edge {rise fall} edge_digit {1 2} position {0 1} {
+            set expected [expr {0.05 + 0.01 * $digit + 0.005 * $edge_digit + 0.4 * 0.0186 + 4.0 * 0.005}]
+            set written [lindex [dict get $specify $pin] $position]
+            if {abs($written - $expected) > 0.0006} {
+                lappend problems "$pin $edge: $written, by hand [format %.4f $expected]"
+            }
+        }
+    }
+    list [dict keys $specify] $problems
+} -result {{A B RST} {}}
+
 # Committed model
 test verilog-committed-1 {every walk of every gate agrees in Icarus with the committed verilog/knevra.v} -body {
     set gates {}
