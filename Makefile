@@ -57,7 +57,7 @@ endif
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
 
-.PHONY: all views lef built-models models test suite signoff th23-sizing th23-settle clean
+.PHONY: all views lef built-models models test suite signoff th23-sizing th23-settle th34w2-settle clean
 
 all: views lef models
 
@@ -126,15 +126,19 @@ $(BUILD)/extracted/%.spice: cells/%.mag cells/%.spice
 th23-sizing: $(BUILD)/extracted/knv_th23_1.spice
 	tclsh bench/th23_sizing.tcl
 
-# knv_th23_1's B falling after 1 ns to 100 us in the state A=0 B=1 C=0
-th23-settle: $(BUILD)/extracted/knv_th23_1.spice
-	@mkdir -p $(BUILD)/bench/th23_settle
-	cp $< $(BUILD)/bench/th23_settle/dut.spice
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/bench/th23_settle/
-	cd $(BUILD)/bench/th23_settle && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/bench/th23_settle.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@lines=$$(grep -c '^settle rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s p3 = [0-9.E-]* V p4 = [0-9.E-]* V$$' $(BUILD)/bench/th23_settle/run.log); \
-	grep '^settle ' $(BUILD)/bench/th23_settle/run.log; \
-	[ "$$lines" -eq 7 ] || { echo "th23-settle: $$lines of 7 rests measured, see $(BUILD)/bench/th23_settle/run.log"; exit 1; }
+# Falling edges after rests of 1 ns to 100 us in one state, on the netlist
+# of signoff extract: knv_th23_1's B, and knv_th34w2_1's D and A at the slow
+# corner. Every rest of every edge must print its line.
+th23-settle: SETTLE_LINES := 7
+th34w2-settle: SETTLE_LINES := 14
+th23-settle th34w2-settle: %-settle: $(BUILD)/extracted/knv_%_1.spice
+	@mkdir -p $(BUILD)/bench/$*_settle
+	cp $< $(BUILD)/bench/$*_settle/dut.spice
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/bench/$*_settle/
+	cd $(BUILD)/bench/$*_settle && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/bench/$*_settle.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@lines=$$(grep -c '^settle .*rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s' $(BUILD)/bench/$*_settle/run.log); \
+	grep '^settle ' $(BUILD)/bench/$*_settle/run.log; \
+	[ "$$lines" -eq $(SETTLE_LINES) ] || { echo "$*-settle: $$lines of $(SETTLE_LINES) rests measured, see $(BUILD)/bench/$*_settle/run.log"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -19,6 +19,61 @@ primitive knv_th23_1_state (Y, A, B, C);
     endtable
 endprimitive
 
+primitive knv_th22_1_state (Y, A, B);
+    output Y;
+    input A, B;
+    reg Y;
+
+    table
+    // A B : Y : Y+
+       0 0 : ? : 0;
+       0 1 : ? : -;
+       1 0 : ? : -;
+       1 1 : ? : 1;
+    endtable
+endprimitive
+
+primitive knv_th22n_1_state (Y, A, B, RST);
+    output Y;
+    input A, B, RST;
+    reg Y;
+
+    table
+    // A B RST : Y : Y+
+       ? ? 1 : ? : 0;
+       0 0 0 : ? : 0;
+       0 1 0 : ? : -;
+       1 0 0 : ? : -;
+       1 1 0 : ? : 1;
+    endtable
+endprimitive
+
+primitive knv_th34w2_1_state (Y, A, B, C, D);
+    output Y;
+    input A, B, C, D;
+    reg Y;
+
+    table
+    // A B C D : Y : Y+
+       0 0 0 0 : ? : 0;
+       0 0 0 1 : ? : -;
+       0 0 1 0 : ? : -;
+       0 0 1 1 : ? : -;
+       0 1 0 0 : ? : -;
+       0 1 0 1 : ? : -;
+       0 1 1 0 : ? : -;
+       0 1 1 1 : ? : 1;
+       1 0 0 0 : ? : -;
+       1 0 0 1 : ? : 1;
+       1 0 1 0 : ? : 1;
+       1 0 1 1 : ? : 1;
+       1 1 0 0 : ? : 1;
+       1 1 0 1 : ? : 1;
+       1 1 1 0 : ? : 1;
+       1 1 1 1 : ? : 1;
+    endtable
+endprimitive
+
 `celldefine
 module knv_th23_1 (A, B, C, Y);
     input A, B, C;
@@ -30,6 +85,51 @@ module knv_th23_1 (A, B, C, Y);
         (A => Y) = (0.116, 0.217);
         (B => Y) = (0.133, 0.217);
         (C => Y) = (0.116, 0.200);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module knv_th22_1 (A, B, Y);
+    input A, B;
+    output Y;
+
+    knv_th22_1_state state (Y, A, B);
+
+    specify
+        (A => Y) = (0.089, 0.124);
+        (B => Y) = (0.098, 0.114);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module knv_th22n_1 (A, B, RST, Y);
+    input A, B, RST;
+    output Y;
+
+    knv_th22n_1_state state (Y, A, B, RST);
+
+    specify
+        (A => Y) = (0.115, 0.124);
+        (B => Y) = (0.125, 0.116);
+        (RST => Y) = (0.071, 0.047);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module knv_th34w2_1 (A, B, C, D, Y);
+    input A, B, C, D;
+    output Y;
+
+    knv_th34w2_1_state state (Y, A, B, C, D);
+
+    specify
+        (A => Y) = (0.143, 0.278);
+        (B => Y) = (0.163, 0.285);
+        (C => Y) = (0.147, 0.253);
+        (D => Y) = (0.150, 0.238);
     endspecify
 endmodule
 `endcelldefine

@@ -64,6 +64,77 @@ Those sizes need twelve poly columns and about 15 sites. With only XR_A in two f
 
 The Liberty of each corner in `lib/`, the Verilog model in `verilog/knevra.v` and the datasheet `doc/datasheets/knv_th23_1.md` are written from the reference model `model/ncl.tcl` and our characterisation of the extracted cell. The hold bench `bench/hold.sp` tries the six hold states at every corner, and `doc/results.md` gives its figures and the characterisation times.
 
+## knv_th22_1
+
+TH22 is the C-element: Y is asserted once A and B are both asserted and de-asserted once both are de-asserted. It is drawn as TH23 is, with an internal node Z, four networks on it and an output inverter, 12 transistors in 9 sites (4.32 µm).
+
+| Network | Transistors | Type | W (µm) | Conducts when |
+|---|---|---|---|---|
+| set | XS_A, XS_B in series | sg13_lv_nmos | 0.72 | A and B are asserted |
+| hold1 | XH1_Y in series with XH1_A ‖ XH1_B | sg13_lv_nmos | 0.40 | Y is high and either input is asserted |
+| reset | XR_A, XR_B in series, XR_A at VDD | sg13_lv_pmos | 1.19 | A and B are de-asserted |
+| hold0 | XH0_Y in series with XH0_A ‖ XH0_B | sg13_lv_pmos | 0.77 | Y is low and either input is de-asserted |
+| inverter | XI_N, XI_P | NMOS and PMOS | 0.90, 1.12 | Y = !Z |
+
+The columns read B A Y A B, then the inverter. With the inverter, the PMOS network has four nodes of odd degree (VDD, Z, p2 and Y), so its strip needs one break, and the NMOS strip breaks in the same gap. Six gates and that break need 3.91 µm of diffusion with the insets, more than eight sites hold. Z runs on Metal1 along the PMOS strip and reaches the NMOS contact and the inverter gate through Metal2, where it is labelled.
+
+| Pin | Intersection (x, y in µm) |
+|---|---|
+| A | 0.96, 2.10 |
+| B | 0.48, 1.68 and 2.10 |
+| Y | 1.92 to 3.36, 2.10 |
+
+## knv_th22n_1
+
+TH22N is TH22 with an active-high reset to NULL. It is the rail gate of every register bit, where RST must clear the register whatever its inputs hold. The four networks on Z are those of TH22, and the output stage is a NOR of Z and RST in place of the inverter, 14 transistors in 9 sites (4.32 µm).
+
+| Stage | Transistors | Type | W (µm) | Role |
+|---|---|---|---|---|
+| set, hold1, reset, hold0 | as in knv_th22_1 | | | |
+| output NOR, pull-down | XI_N (Z) ‖ XI_NR (RST) | sg13_lv_nmos | 0.90, 0.50 | Y = !(Z + RST) |
+| output NOR, pull-up | XI_PR (RST) at VDD in series with XI_P (Z) | sg13_lv_pmos | 1.19 | |
+
+RST pulls Y low through XI_NR within one gate delay. With Y low, hold1 is off and hold0 is on, so Z follows the inputs as in a TH22 that holds Y low (Z is low only while A and B are both asserted), and exactly one network still drives Z in every reachable state. When RST falls, Y takes the value that TH22 gives from Y low, which is A·B, so the release needs no NULL on the inputs.
+
+One order matters, and the datasheet gives it as a condition of use. If B was asserted during the reset and falls at about the time RST is released while A stays asserted, Y ends high when RST falls first (hysteresis then keeps it) and low when B falls first. The window in which the outcome is open grows with the load on Y, because Y drives the hold devices. A recovery or removal table has no load index, so the Liberty carries no constraint for it. A register holds its data inputs NULL while RST is high, so the case cannot arise there.
+
+The columns read RST and Z (the NOR), then B A Y A B. The NMOS strip runs without a break and the PMOS strip breaks once, between the NOR and the TH22 part. The poly of the Z column steps sideways by 0.15 µm between the two strips, which closes the PMOS strip to exactly nine sites. A and B run as nested Metal1 strips, and Z and the feedback from Y to the hold gates run on Metal2.
+
+| Pin | Intersection (x, y in µm) |
+|---|---|
+| A | 2.40, 2.10 |
+| B | 2.40, 1.26 |
+| RST | 0.48, 1.68 |
+| Y | 0.96, 2.94 |
+
+The six copies in knv_regtmr_1 are placed as subcells, so these pins are where the register's own wiring reaches the cell.
+
+## knv_th34w2_1
+
+TH34W2 is the adder's sum gate, a 3-of-4 threshold gate in which A counts twice. Y is asserted on A·(B + C + D) + B·C·D and de-asserted once every input is de-asserted. The cell has 26 transistors in 16 sites (7.68 µm, 29.03 µm²), 0.67 of the 43.51 µm² of the smallest kit composition.
+
+| Network | Transistors | Type | W (µm) | Conducts when |
+|---|---|---|---|---|
+| set | XS_A in series with XS_B1 ‖ XS_C1 ‖ XS_D1, beside XS_B2, XS_C2, XS_D2 in series | sg13_lv_nmos | 0.72 | A·(B + C + D) + B·C·D |
+| hold1 | XH1_Y in series with XH1_A ‖ XH1_B ‖ XH1_C ‖ XH1_D | sg13_lv_nmos | 0.40 | Y is high and any input is asserted |
+| reset | XR_A, XR_B, XR_C, XR_D in series, XR_A at VDD | sg13_lv_pmos | 1.19 | every input is de-asserted |
+| hold0 | XH0_Y in series with (XH0_A ‖ XH0_B1·XH0_C1·XH0_D1) and (XH0_B2 ‖ XH0_C2 ‖ XH0_D2) | sg13_lv_pmos | 1.19 for XH0_Y, 0.77 for the rest | Y is low and the weighted count is below 3, (!A + !B·!C·!D)·(!B + !C + !D) |
+| inverter | XI_N, XI_P | NMOS and PMOS | 0.90, 1.12 | Y = !Z |
+
+The inverter stands at the left, and the twelve network columns follow in the order Y A B C D C D C B A B D. The NMOS side cannot fit in 15 sites, because its 13 transistors need two diffusion strips and only n2 and n3 can go without a contact. The inputs run as stepped Metal1 strips between the NMOS and PMOS strips, and B crosses one of them on a Metal2 jumper, which is part of its pin. Z is labelled on Metal2.
+
+| Pin | Intersection (x, y in µm) |
+|---|---|
+| A | 1.92, 1.68 |
+| B | 2.40, 1.68 |
+| C | 3.36, 2.10 |
+| D | 3.36, 1.26 |
+| Y | 0.48, 2.10 |
+
+Two sizing targets are missed. Z rises through four PMOS of 1.19 µm in series, so Y falls in 284.7 ps at 18.6 ps and 5 fF in the typical Liberty, against the 217 ps of the kit composition. With A alone asserted and Y low, Z is held through five PMOS in series and moves 76.4 mV (7.1% of VDD) under the hold bench's 5 µA at the slow corner, against the 5% target, although no state flips. Both stay in `signoff/pending`.
+
+The Liberty, Verilog model and datasheet of the three cells are written as those of knv_th23_1, and the hold bench tries every hold state of each (4 for TH22 and TH22N with RST low, 14 for TH34W2).
+
 ## knv_tap_1
 
 Two sites wide. An N+ diffusion under VDD ties the NWell, and a P+ diffusion under VSS ties the substrate, each with two contacts. Both diffusions run the full width of the cell, so neighbouring taps merge into one.
