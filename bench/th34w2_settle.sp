@@ -1,4 +1,4 @@
-* knv_th34w2_1: the last input falling after a rest with Y high, slow corner, at the two points of the arcs check that sit near a settled state
+* knv_th34w2_1: the last input falling after a rest with Y high at the slow corner, D from A=0 B=0 C=0 D=1 and A from A=1 B=0 C=0 D=0
 * The run folder holds dut.spice, the netlist of signoff extract.
 * D falls from A=0 B=0 C=0 D=1 with a 174 ps slew and 23.4 fF, and A falls
 * from A=1 B=0 C=0 D=0 with a 640.8 ps slew and 39 fF (20% to 80%).

@@ -126,10 +126,10 @@ module knv_th34w2_1 (A, B, C, D, Y);
     knv_th34w2_1_state state (Y, A, B, C, D);
 
     specify
-        (A => Y) = (0.143, 0.278);
-        (B => Y) = (0.163, 0.285);
-        (C => Y) = (0.147, 0.253);
-        (D => Y) = (0.150, 0.238);
+        (A => Y) = (0.158, 0.217);
+        (B => Y) = (0.189, 0.222);
+        (C => Y) = (0.165, 0.206);
+        (D => Y) = (0.159, 0.184);
     endspecify
 endmodule
 `endcelldefine

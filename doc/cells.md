@@ -111,27 +111,56 @@ The six copies in knv_regtmr_1 are placed as subcells, so these pins are where t
 
 ## knv_th34w2_1
 
-TH34W2 is the adder's sum gate, a 3-of-4 threshold gate in which A counts twice. Y is asserted on A·(B + C + D) + B·C·D and de-asserted once every input is de-asserted. The cell has 26 transistors in 16 sites (7.68 µm, 29.03 µm²), 0.67 of the 43.51 µm² of the smallest kit composition.
+TH34W2 is the adder's sum gate, a 3-of-4 threshold gate in which A counts twice. Y is asserted on A·(B + C + D) + B·C·D and de-asserted once every input is de-asserted. The cell has 26 transistors, four of them with two fingers, in 19 sites (9.12 µm, 34.47 µm²), 0.79 of the 43.51 µm² of the smallest kit composition.
 
 | Network | Transistors | Type | W (µm) | Conducts when |
 |---|---|---|---|---|
 | set | XS_A in series with XS_B1 ‖ XS_C1 ‖ XS_D1, beside XS_B2, XS_C2, XS_D2 in series | sg13_lv_nmos | 0.72 | A·(B + C + D) + B·C·D |
 | hold1 | XH1_Y in series with XH1_A ‖ XH1_B ‖ XH1_C ‖ XH1_D | sg13_lv_nmos | 0.40 | Y is high and any input is asserted |
-| reset | XR_A, XR_B, XR_C, XR_D in series, XR_A at VDD | sg13_lv_pmos | 1.19 | every input is de-asserted |
-| hold0 | XH0_Y in series with (XH0_A ‖ XH0_B1·XH0_C1·XH0_D1) and (XH0_B2 ‖ XH0_C2 ‖ XH0_D2) | sg13_lv_pmos | 1.19 for XH0_Y, 0.77 for the rest | Y is low and the weighted count is below 3, (!A + !B·!C·!D)·(!B + !C + !D) |
+| reset | XR_A, XR_B, XR_C, XR_D in series, XR_A at VDD | sg13_lv_pmos | 2 × 1.19 for XR_A, XR_B and XR_C, 1.19 for XR_D | every input is de-asserted |
+| hold0 | XH0_Y in series with XH0_A·(XH0_B2 ‖ XH0_C2 ‖ XH0_D2) ‖ XH0_B1·XH0_C1·XH0_D1 | sg13_lv_pmos | 1.19 for XH0_Y and the B1-C1-D1 branch, 0.77 for the rest | Y is low and the weighted count is below 3, !A·(!B + !C + !D) + !B·!C·!D |
 | inverter | XI_N, XI_P | NMOS and PMOS | 0.90, 1.12 | Y = !Z |
 
-The inverter stands at the left, and the twelve network columns follow in the order Y A B C D C D C B A B D. The NMOS side cannot fit in 15 sites, because its 13 transistors need two diffusion strips and only n2 and n3 can go without a contact. The inputs run as stepped Metal1 strips between the NMOS and PMOS strips, and B crosses one of them on a Metal2 jumper, which is part of its pin. Z is labelled on Metal2.
+The first layout, 16 sites wide, had every reset device at 1.19 µm and the hold0 network in the form (!A + !B·!C·!D)·(!B + !C + !D). It fell in 284.7 ps at 18.6 ps and 5 fF in the typical Liberty, because Z rises through four PMOS in series, and with A alone asserted and Y low it held Z through five PMOS in series, which moved 76.4 mV (7.1% of VDD) under the hold bench's 5 µA at the slow corner. The three reset devices nearest VDD now have two fingers each. In hold0 the term !B·!C·!D stands on its own branch as wide as XH0_Y, so with A alone asserted Z is held through four devices. The cell grew by three sites, and the results are in the table below (typical Liberty at 18.6 ps and 5 fF, hold bench at the slow corner).
+
+| Figure | First layout | This layout | Target |
+|---|---|---|---|
+| Y falling, worst input (B) | 284.7 ps | 222.4 ps | 217 ps |
+| Y rising, worst input (B) | 163.3 ps | 188.8 ps | 177 ps |
+| Z with A alone asserted and Y low, 5 µA | 7.1% of VDD | 4.6% of VDD | 5% |
+
+The hold margin is met, and the two edges miss by 5 ps and 12 ps. The rise is slower than in the first layout, and Z now carries more and wider drains. About 20 column orders were compared during the drawing, and all of them left the fall with B last between 213 and 226 ps in a transient of the extracted cell with a 20 ps ramp. Both misses stay in `signoff/pending`.
+
+Every PMOS finger is nearly as tall as the band that PMOS gates may use (1.19 µm of 1.24 µm), so the 15 PMOS fingers and the inverter need 16 columns in one strip. The PMOS network has four nodes of odd degree (p3, Z, p4 and Y), so that strip breaks once, and with every gap at its minimum it needs at least 8.81 µm, more than 18 sites. The columns read as follows, from the left.
+
+| Column | Gate | PMOS | NMOS |
+|---|---|---|---|
+| 0 | C | XR_C | XS_C1 |
+| 1, 2 | B | XR_B (two fingers) | XH1_B |
+| 3 | C | XR_C | XH1_C |
+| 4 | D | XR_D | XH1_D |
+| 5 | B | XH0_B2 | XS_B1 |
+| 6 | D | XH0_D2 | XS_D1 |
+| 7 | D | XH0_D1 | XS_D2 |
+| 8 | C | XH0_C1 | XS_C2 |
+| 9 | B | XH0_B1 | XS_B2 |
+| 10 | A | XH0_A | XS_A |
+| 11 | C | XH0_C2 | |
+| 12 | Y | XH0_Y | XH1_Y |
+| 13, 14 | A | XR_A (two fingers) | XH1_A |
+| 15 | Z | XI_P | XI_N |
+
+XR_C's two fingers stand in columns 0 and 3. The NMOS diffusion breaks at columns 2, 11 and 14, and the PMOS diffusion between columns 11 and 12.
 
 | Pin | Intersection (x, y in µm) |
 |---|---|
-| A | 1.92, 1.68 |
-| B | 2.40, 1.68 |
-| C | 3.36, 2.10 |
-| D | 3.36, 1.26 |
-| Y | 0.48, 2.10 |
+| A | 5.76, 2.10 |
+| B | 3.36, 2.10 |
+| C | 1.44, 1.26 |
+| D | 2.40, 1.68 |
+| Y | 7.68, 1.26 |
 
-Two sizing targets are missed. Z rises through four PMOS of 1.19 µm in series, so Y falls in 284.7 ps at 18.6 ps and 5 fF in the typical Liberty, against the 217 ps of the kit composition. With A alone asserted and Y low, Z is held through five PMOS in series and moves 76.4 mV (7.1% of VDD) under the hold bench's 5 µA at the slow corner, against the 5% target, although no state flips. Both stay in `signoff/pending`.
+Z is labelled on Metal2.
 
 The Liberty, Verilog model and datasheet of the three cells are written as those of knv_th23_1, and the hold bench tries every hold state of each (4 for TH22 and TH22N with RST low, 14 for TH34W2).
 

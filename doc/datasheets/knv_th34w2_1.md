@@ -30,15 +30,15 @@ The input capacitance is the mean of the rising and the falling capacitance in t
 
 | Pin | Direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) | fast_1p32V_m40C (fF) |
 |---|---|---|---|---|
-| A | input | 5.30 | 5.17 | 5.43 |
-| B | input | 6.39 | 6.17 | 6.62 |
-| C | input | 6.08 | 5.91 | 6.30 |
-| D | input | 6.84 | 6.57 | 7.13 |
+| A | input | 5.29 | 5.11 | 5.48 |
+| B | input | 7.92 | 7.62 | 8.24 |
+| C | input | 8.66 | 8.41 | 8.96 |
+| D | input | 6.55 | 6.26 | 6.85 |
 | Y | output |  |  |  |
 
 ## Size
 
-The cell is 7.68 µm wide (16 sites) and 3.78 µm high, 29.03 µm² in all.
+The cell is 9.12 µm wide (19 sites) and 3.78 µm high, 34.47 µm² in all.
 
 ## Timing
 
@@ -48,23 +48,23 @@ Delays run from 50% of the input to 50% of Y, and transitions from 20% to 80%, w
 
 | Corner | Edge of Y | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 150.0 (B) | 163.3 (B) | 224.3 (B) | 341.7 (B) |
-| typ_1p20V_25C | fall | 261.4 (B) | 284.7 (B) | 391.8 (B) | 517.5 (B) |
-| slow_1p08V_125C | rise | 241.4 (B) | 262.2 (B) | 357.9 (B) | 542.0 (B) |
-| slow_1p08V_125C | fall | 405.8 (B) | 442.8 (B) | 613.2 (B) | 812.8 (B) |
-| fast_1p32V_m40C | rise | 104.5 (B) | 113.3 (B) | 153.6 (B) | 228.7 (B) |
-| fast_1p32V_m40C | fall | 168.4 (B) | 183.0 (B) | 250.1 (B) | 331.5 (A) |
+| typ_1p20V_25C | rise | 175.4 (B) | 188.8 (B) | 250.8 (B) | 368.6 (B) |
+| typ_1p20V_25C | fall | 203.4 (B) | 222.4 (B) | 309.7 (B) | 409.5 (B) |
+| slow_1p08V_125C | rise | 283.1 (B) | 304.3 (B) | 401.7 (B) | 586.6 (B) |
+| slow_1p08V_125C | fall | 314.2 (B) | 344.1 (B) | 481.4 (B) | 641.9 (B) |
+| fast_1p32V_m40C | rise | 122.2 (B) | 131.1 (B) | 172.2 (B) | 247.7 (B) |
+| fast_1p32V_m40C | fall | 131.4 (B) | 143.3 (B) | 198.2 (B) | 263.9 (B) |
 
 ### Transition (ps)
 
 | Corner | Edge of Y | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 38.0 (A) | 52.5 (A) | 120.0 (D) | 281.9 (D) |
-| typ_1p20V_25C | fall | 79.7 (A) | 95.2 (A) | 166.3 (A) | 249.6 (A) |
-| slow_1p08V_125C | rise | 59.7 (A) | 82.1 (A) | 186.6 (D) | 436.8 (B) |
-| slow_1p08V_125C | fall | 124.9 (A) | 149.9 (A) | 265.2 (A) | 400.1 (A) |
-| fast_1p32V_m40C | rise | 26.4 (A) | 35.7 (A) | 78.9 (D) | 181.6 (B) |
-| fast_1p32V_m40C | fall | 51.8 (A) | 61.6 (A) | 106.4 (A) | 163.9 (A) |
+| typ_1p20V_25C | rise | 39.5 (A) | 54.0 (A) | 120.6 (B) | 282.6 (B) |
+| typ_1p20V_25C | fall | 61.9 (A) | 72.3 (C) | 124.7 (B) | 205.0 (B) |
+| slow_1p08V_125C | rise | 62.2 (A) | 84.5 (A) | 187.4 (D) | 437.8 (A) |
+| slow_1p08V_125C | fall | 96.7 (C) | 114.2 (C) | 197.3 (B) | 330.8 (B) |
+| fast_1p32V_m40C | rise | 27.5 (A) | 36.8 (A) | 79.4 (B) | 182.1 (A) |
+| fast_1p32V_m40C | fall | 39.6 (A) | 46.7 (B) | 80.6 (B) | 137.6 (B) |
 
 ## Energy
 
@@ -72,9 +72,9 @@ Internal energy of one edge of Y, in fJ, at an input slew of 18.6 ps and a load 
 
 | Corner | Y rise | Y fall |
 |---|---|---|
-| typ_1p20V_25C | 8.95 (B) | 30.29 (A) |
-| slow_1p08V_125C | 7.47 (B) | 23.35 (A) |
-| fast_1p32V_m40C | 10.80 (B) | 38.47 (A) |
+| typ_1p20V_25C | 9.83 (B) | 34.22 (A) |
+| slow_1p08V_125C | 8.35 (B) | 25.98 (A) |
+| fast_1p32V_m40C | 11.69 (B) | 43.35 (A) |
 
 ## Leakage
 
@@ -82,6 +82,6 @@ Leakage in pW over the stable states of the cell, with the state of the least an
 
 | Corner | Mean | Least | Greatest |
 |---|---|---|---|
-| typ_1p20V_25C | 165.7 | 64.3 (A&B&C&D&Y) | 294.8 (A&!B&!C&!D&!Y) |
-| slow_1p08V_125C | 1317.3 | 638.5 (!A&!B&!C&!D&!Y) | 2581.4 (A&!B&!C&!D&Y) |
-| fast_1p32V_m40C | 334.6 | 120.5 (A&B&C&D&Y) | 777.9 (!A&!B&!C&!D&!Y) |
+| typ_1p20V_25C | 206.4 | 69.0 (A&B&C&D&Y) | 364.4 (!A&!B&!C&!D&!Y) |
+| slow_1p08V_125C | 1584.3 | 662.0 (!A&!B&!C&!D&!Y) | 3647.5 (A&!B&!C&!D&Y) |
+| fast_1p32V_m40C | 430.5 | 123.2 (A&B&C&D&Y) | 1040.2 (!A&!B&!C&!D&!Y) |
