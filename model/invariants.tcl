@@ -601,6 +601,45 @@ proc invariants::judge_exclusion {entry before after} {
     }
 }
 
+# A trace in which an invariant's outputs or rails are never asserted cannot
+# show a violation of it, for example a table of a run whose sources failed,
+# so such a trace is an error rather than a pass
+proc invariants::exercised {description signals path} {
+    set asserted [dict create]
+    dict for {name events} $signals {
+        dict set asserted $name [expr {1 in [lmap {time value} $events {set value}]}]
+    }
+    set entry [dict get $description hysteresis]
+    if {[dict exists $entry gates]} {
+        foreach gate [dict get $entry gates] {
+            set output [dict get $gate output]
+            if {![dict get $asserted $output]} {
+                error "the trace $path never asserts $output, so it cannot show hysteresis"
+            }
+        }
+    }
+    set entry [dict get $description completeness]
+    if {[dict exists $entry groups]} {
+        foreach group [dict get $entry groups] {
+            foreach pair [dict get $group outputs] {
+                lassign $pair zero one
+                if {![dict get $asserted $zero] && ![dict get $asserted $one]} {
+                    error "the trace $path never takes [join $pair /] out of NULL, so it cannot show completeness"
+                }
+            }
+        }
+    }
+    set entry [dict get $description exclusion]
+    if {[dict exists $entry pairs]} {
+        foreach pair [dict get $entry pairs] {
+            lassign $pair zero one
+            if {![dict get $asserted $zero] && ![dict get $asserted $one]} {
+                error "the trace $path never asserts a rail of [join $pair /], so it cannot show mutual exclusion"
+            }
+        }
+    }
+}
+
 # Result of each invariant: none, {violation SECONDS SENTENCE} or
 # {not_applicable REASON}
 proc invariants::check {path description} {
@@ -652,6 +691,7 @@ proc invariants::check {path description} {
             lappend open $invariant
         }
     }
+    exercised $description $signals $path
 
     set timeline {}
     dict for {name events} $signals {

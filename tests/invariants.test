@@ -289,6 +289,42 @@ test invariants-bad-18 {an empty trace} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {the trace */empty.vcd is empty}
 
+test invariants-bad-19 {an all-low table never asserts Y, so hysteresis cannot be shown} -body {
+    invariants::check [invariants_case never_asserted.data] [invariants::description [invariants_case th22.desc]]
+} -returnCodes error -match glob -result {the trace */never_asserted.data never asserts Y, so it cannot show hysteresis}
+
+test invariants-bad-20 {a dual-rail output that never leaves NULL, and a pair never asserted} -setup {
+    set folder [invariants_folder]
+    set lines [list {$timescale 1ns $end} {$scope module dual $end}]
+    set names {a0 a1 b0 b1 y0 y1}
+    foreach name $names code {! \" # $ % &} {
+        lappend lines "\$var wire 1 $code $name \$end"
+    }
+    lappend lines {$upscope $end} {$enddefinitions $end} #0 {$dumpvars} 0! 0\" 0# 0$ 0% 0& {$end} #5 1! 1# #10 0! 0# #20
+    invariants_save [file join $folder quiet.vcd] "[join $lines \n]\n"
+} -body {
+    set description [invariants::description [invariants_case dual.desc]]
+    set completeness [catch {invariants::check [file join $folder quiet.vcd] $description} message]
+    dict set description completeness {reason {the case checks exclusion alone}}
+    set exclusion [catch {invariants::check [file join $folder quiet.vcd] $description} second]
+    list $completeness [string match {*never takes y0/y1 out of NULL*} $message] \
+        $exclusion [string match {*never asserts a rail of y0/y1*} $second]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 1}
+
+test invariants-exercised-once {Y asserted in one sample only is enough to judge hysteresis} -setup {
+    set folder [invariants_folder]
+    set text [invariants_text [invariants_case never_asserted.data]]
+    regsub { 1\.00000000e-09  0\.00000000e\+00  0\.00000000e\+00  0\.00000000e\+00 } $text \
+        { 1.00000000e-09  0.00000000e+00  0.00000000e+00  1.20000000e+00 } text
+    invariants_save [file join $folder once.data] $text
+} -body {
+    dict get [invariants::check [file join $folder once.data] [invariants::description [invariants_case th22.desc]]] hysteresis
+} -cleanup {
+    file delete -force $folder
+} -result none
+
 # Command-line form
 test invariants-command-1 {a clean trace exits 0 with one line for each invariant} -body {
     invariants_command [invariants_case hysteresis_equal.data] [invariants_case th22.desc]
