@@ -130,13 +130,15 @@ th23-sizing: $(BUILD)/extracted/knv_th23_1.spice
 # of signoff extract: knv_th23_1's B, and knv_th34w2_1's D and A at the slow
 # corner. Every rest of every edge must print its line.
 th23-settle: SETTLE_LINES := 7
+th23-settle: SETTLE_LINE := ^settle rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s p3 = [0-9.E-]* V p4 = [0-9.E-]* V$$
 th34w2-settle: SETTLE_LINES := 14
+th34w2-settle: SETTLE_LINE := ^settle pin = [AD] rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s$$
 th23-settle th34w2-settle: %-settle: $(BUILD)/extracted/knv_%_1.spice
 	@mkdir -p $(BUILD)/bench/$*_settle
 	cp $< $(BUILD)/bench/$*_settle/dut.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/bench/$*_settle/
 	cd $(BUILD)/bench/$*_settle && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/bench/$*_settle.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@lines=$$(grep -c '^settle .*rest = [0-9.e-]* s delay = [0-9.E-]* s transition = [0-9.E-]* s' $(BUILD)/bench/$*_settle/run.log); \
+	@lines=$$(grep -c '$(SETTLE_LINE)' $(BUILD)/bench/$*_settle/run.log); \
 	grep '^settle ' $(BUILD)/bench/$*_settle/run.log; \
 	[ "$$lines" -eq $(SETTLE_LINES) ] || { echo "$*-settle: $$lines of $(SETTLE_LINES) rests measured, see $(BUILD)/bench/$*_settle/run.log"; exit 1; }
 

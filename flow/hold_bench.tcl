@@ -71,6 +71,10 @@ proc hold_bench::block {cell vector output} {
     set lines [list "* state [join $state]"]
     lappend lines "X$upper [join $nodes] $cell"
     set path [ncl::reach $cell $vector $output]
+    if {[llength $path] - 1 > 4} {
+        error "hold_bench: $cell needs [expr {[llength $path] - 1}] input changes to reach\
+            [join $state], and only 4 fit before 9.9 ns"
+    }
     foreach pin $pins node [lrange $nodes 0 [llength $pins]-1] index [lsearch -all $pins *] {
         lappend lines "V${pin}_$upper $node 0 [pwl $path $index]"
     }

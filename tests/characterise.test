@@ -912,7 +912,7 @@ test char-by-hand {B falling at 18.6 ps and 2.51 ns, Y rising, and A's rising ca
 } -result {}
 
 # Make
-test char-make-dry-run {make runs every target and then the time of each cell and corner} -body {
+test char-make-dry-run {make runs every target of the four gates at three corners and then the time of each cell and corner} -body {
     set saved [dict create]
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
         if {[info exists ::env($name)]} {
@@ -935,6 +935,6 @@ test char-make-dry-run {make runs every target and then the time of each cell an
     set summaries [regexp -all -line -inline {^tclsh flow/characterise.tcl summary .*$} $output]
     list [llength $targets] [expr {[lsort $runs] eq [lsort $targets]}] \
         [expr {$summaries eq [lmap group $groups {string cat "tclsh flow/characterise.tcl summary " $group}]}]
-} -match glob -result {* 1 1}
+} -result {84 1 1}
 
 cleanupTests

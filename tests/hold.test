@@ -450,6 +450,20 @@ test hold-deck-cells {the deck visits the hold states of every cell of the model
     knv_th22n_1 [ncl::hold_states knv_th22n_1] \
     knv_th34w2_1 [ncl::hold_states knv_th34w2_1]]
 
+test hold-deck-four-changes {TH34W2's state of B and C with Y high takes four changes, the last at 7 ns} -body {
+    set block [hold_bench::block knv_th34w2_1 {0 1 1 0} 1]
+    regexp -line {^VC_TH34W2_HOLD1_BC .*$} $block line
+    set line
+} -result {VC_TH34W2_HOLD1_BC c_th34w2_hold1_bc 0 PWL(0 0 7n 0 7.02n {vdd})}
+
+test hold-deck-five-changes {a state that needs five changes does not fit before the disturbance} -setup {
+    ncl::define test_th44 -inputs {A B C D} -threshold 4
+} -body {
+    hold_bench::block test_th44 {1 1 1 0} 1
+} -cleanup {
+    dict unset ::ncl::cells test_th44
+} -returnCodes error -result {hold_bench: test_th44 needs 5 input changes to reach A=1 B=1 C=1 D=0 Y=1, and only 4 fit before 9.9 ns}
+
 test hold-deck-generated {the committed deck is what flow/hold_bench.tcl writes} -body {
     set committed [split [hold::read_text $hold_deck] \n]
     set written [split [hold_bench::deck] \n]
