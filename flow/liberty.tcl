@@ -258,14 +258,13 @@ proc liberty::area {width height} {
 proc liberty::statetable_rows {cell} {
     set rows {}
     set reset [expr {[dict get [ncl::cell $cell] reset] ne ""}]
-    set data [llength [dict get [ncl::cell $cell] inputs]]
+    set data [llength [ncl::data_pins $cell]]
     if {$reset} {
-        set level [ncl::next $cell [concat [lrepeat $data 0] 1] 0]
-        lappend rows "[join [lrepeat $data -]] H : - : [lindex {L H} $level]"
+        lappend rows "[join [lrepeat $data -]] H : - : [lindex {L H} [ncl::reset_level $cell]]"
     }
     foreach row [ncl::table $cell] {
         lassign $row vector low high
-        if {$reset && [lindex $vector end]} {
+        if {[ncl::reset_value $cell $vector]} {
             continue
         }
         set inputs [join [lmap value $vector {lindex {L H} $value}]]

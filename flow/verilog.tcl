@@ -32,12 +32,12 @@ proc verilog::primitive_lines {cell} {
     lappend lines "    table"
     lappend lines "    // [join $pins { }] : $output : $output+"
     if {$reset} {
-        set data [llength [dict get [ncl::cell $cell] inputs]]
-        lappend lines "       [join [lrepeat $data ?]] 1 : ? : [ncl::next $cell [concat [lrepeat $data 0] 1] 0];"
+        set data [llength [ncl::data_pins $cell]]
+        lappend lines "       [join [lrepeat $data ?]] 1 : ? : [ncl::reset_level $cell];"
     }
     foreach row [ncl::table $cell] {
         lassign $row vector low high
-        if {$reset && [lindex $vector end]} {
+        if {[ncl::reset_value $cell $vector]} {
             continue
         }
         set inputs [join $vector " "]

@@ -70,6 +70,20 @@ proc ncl::pins {name} {
     return $pins
 }
 
+proc ncl::data_pins {name} {
+    dict get [cell $name] inputs
+}
+
+# Output while the reset is asserted, whatever the data inputs and the
+# stored output
+proc ncl::reset_level {name} {
+    set data [llength [data_pins $name]]
+    if {[dict get [cell $name] reset] eq ""} {
+        error "ncl: $name has no reset"
+    }
+    next $name [concat [lrepeat $data 0] 1] 0
+}
+
 proc ncl::output {name} {
     dict get [cell $name] output
 }

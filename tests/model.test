@@ -98,6 +98,10 @@ test model-th22n-2 {RST rising clears Y from three side states, RST falling sets
     list $arcs [model_side_counts knv_th22n_1]
 } -result {{{fall rise negative_unate {{1 1 1}}} {rise fall negative_unate {{0 1 0} {1 0 0} {1 1 0}}}} {rise 3 fall 5}}
 
+test model-th22n-reset-level {Y is low while RST is asserted, and a cell without a reset has no level} -body {
+    list [ncl::reset_level knv_th22n_1] [ncl::data_pins knv_th22n_1] [catch {ncl::reset_level knv_th22_1} message] $message
+} -result {0 {A B} 1 {ncl: knv_th22_1 has no reset}}
+
 test model-th22n-3 {hold states are those of TH22 with RST low} -body {
     ncl::hold_states knv_th22n_1
 } -result {{{0 1 0} 0} {{0 1 0} 1} {{1 0 0} 0} {{1 0 0} 1}}

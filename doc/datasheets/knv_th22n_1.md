@@ -80,7 +80,7 @@ Leakage in pW over the stable states of the cell, with the state of the least an
 
 RST is active high and holds Y low whatever A and B do. When RST falls, the gate goes on from Y low, so Y rises if A&B holds and stays low otherwise.
 
-RST must not fall at the same time as A falls while B is asserted, or as B falls while A is asserted. Released first, RST lets Y rise, and the hysteresis keeps it high after the fall. Released after the fall, it leaves Y low. In between, Y can end at either level after a runt pulse. The window grows with the load on Y, because Y drives the hold devices, so the Liberty carries no recovery or removal constraint for it. It cannot arise where the data inputs stay de-asserted while RST is high, as in the register bits.
+RST must not fall at the same time as A falls while B is asserted, or as B falls while A is asserted. Released first, RST lets Y rise, and the hysteresis keeps it high after the fall. Released after the fall, it leaves Y low. In between, Y can end at either level after a runt pulse. The window grows with the load on Y, because Y drives the hold devices, so the Liberty carries no recovery or removal constraint for it. It cannot arise while the data inputs stay de-asserted with RST high.
 
 Delays and transitions from RST at an input slew of 18.6 ps, each in the slowest state of A and B.
 
