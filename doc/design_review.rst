@@ -98,11 +98,11 @@ where it is not built yet.
        listed as unmet.
      - ``flow/characterise.tcl`` runs one ngspice process for each cell,
        corner and arc, and CI prints the time of each cell and corner.
-       knv_th34w2_1 takes 500 transients per corner with its static run,
-       against 784 arc transients with every side state swept, and
-       knv_th23_1 takes 323 against 441. ``doc/results.md`` holds the times
-       of the four gates against the budget. The register, which dominates,
-       is not characterised yet.
+       knv_th34w2_1 takes 500 transients per corner (501 at the fast
+       corner) with its static run, against 815 with every side state
+       swept, and knv_th23_1 takes 323 against 458. The Results document
+       (Characterisation, Budgets) holds the times of the four gates against
+       the budget. The register, which dominates, is not characterised yet.
    * - 9
      - The Metal1 tracks at y = 0.21 µm and 3.57 µm lie under the 0.44 µm
        rails, so only seven of the nine tracks can carry a pin.

@@ -65,10 +65,9 @@ namespace eval char {
     variable coarsest_share 4
 
     # Static run. A state whose supply current still moves at the end of
-    # the rest is run again with a longer one. Nodes between two PMOS devices
-    # that are off drift for hundreds of microseconds at the fast corner
-    # (the schematic of knv_th34w2_1 with A, D and Y high is still 3.7% above
-    # its level after 100 us, and settled after 500 us).
+    # the rest is run again with a longer one, because nodes between two
+    # PMOS devices that are off drift for hundreds of microseconds at the
+    # fast corner.
     variable capacitance_window 0.5e-9
     variable capacitance_step 20e-12
     variable leakage_interval 20e-6

@@ -30,7 +30,7 @@ make signoff      # the models and sign-off alone
 make characterise # the ngspice runs of every modelled cell at every corner, in parallel
 make th23-sizing  # the sizing bench of knv_th23_1 on the netlist of signoff extract
 make th23-settle  # knv_th23_1's falling edge after 1 ns to 100 us in one state
-make th34w2-settle # the same for two falling edges of knv_th34w2_1 at the slow corner
+make th34w2-settle # the same for two falling edges of knv_th34w2_1, slow corner
 ```
 
 `make` stops before any Magic run when `PDK_ROOT` or the kit is missing, and a failed build never replaces a committed view in `lef/`, `lib/`, `verilog/` or `doc/datasheets/`. `make test` builds the views under `build/` and leaves the committed ones alone, and sign-off requires the two to be equal, so after a change to a cell or a writer run `make` and commit the views it copies.
@@ -38,6 +38,8 @@ make th34w2-settle # the same for two falling edges of knv_th34w2_1 at the slow 
 Characterisation runs one ngspice process for each cell, corner and arc under `build/char/`, on the netlist that `signoff extract` writes. Each process prints its transient count and time, and each cell and corner a summary line, which CI repeats at the end of its log.
 
 The suite ends with a line `N passed, N failed` and exits non-zero on any failure. A test that fails and is kept as a case is listed in `tests/misses` with its reason. The runner reports it and does not fail on it, but fails once it passes, so the list stays true.
+
+The hold bench `bench/hold.sp` is written from the reference model by `tclsh flow/hold_bench.tcl`, which must be run again after a change to the model, and the suite fails while the committed deck differs from what it writes.
 
 The invariant checker `model/invariants.tcl` reads a VCD from Icarus or a table that ngspice writes with `wrdata`, together with a description of the signals, and reports the first violation of hysteresis, completeness of input and mutual exclusion (`tclsh model/invariants.tcl TRACE DESCRIPTION`, non-zero on a violation or an unreadable input). The suite runs it on every gate's walks in Icarus.
 

@@ -86,7 +86,7 @@ The columns read B A Y A B, then the inverter. With the inverter, the PMOS netwo
 
 ## knv_th22n_1
 
-TH22N is TH22 with an active-high reset to NULL. It is the rail gate of every register bit, where RST must clear the register whatever its inputs hold. The four networks on Z are those of TH22, and the output stage is a NOR of Z and RST in place of the inverter, 14 transistors in 9 sites (4.32 µm).
+TH22N is TH22 with an active-high reset to NULL. It is planned as the rail gate of knv_regtmr_1, where RST must clear the register whatever its inputs hold. The four networks on Z are those of TH22, and the output stage is a NOR of Z and RST in place of the inverter, 14 transistors in 9 sites (4.32 µm).
 
 | Stage | Transistors | Type | W (µm) | Role |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ TH22N is TH22 with an active-high reset to NULL. It is the rail gate of every re
 
 RST pulls Y low through XI_NR within one gate delay. With Y low, hold1 is off and hold0 is on, so Z follows the inputs as in a TH22 that holds Y low (Z is low only while A and B are both asserted), and exactly one network still drives Z in every reachable state. When RST falls, Y takes the value that TH22 gives from Y low, which is A·B, so the release needs no NULL on the inputs.
 
-One order matters, and the datasheet gives it as a condition of use. If B was asserted during the reset and falls at about the time RST is released while A stays asserted, Y ends high when RST falls first (hysteresis then keeps it) and low when B falls first. The window in which the outcome is open grows with the load on Y, because Y drives the hold devices. A recovery or removal table has no load index, so the Liberty carries no constraint for it. A register holds its data inputs NULL while RST is high, so the case cannot arise there.
+One order matters, and the datasheet gives it as a condition of use. If B was asserted during the reset and falls at about the time RST is released while A stays asserted, Y ends high when RST falls first (hysteresis then keeps it) and low when B falls first. The window in which the outcome is open grows with the load on Y, because Y drives the hold devices. A recovery or removal table has no load index, so the Liberty carries no constraint for it. knv_regtmr_1, when it is drawn, must hold the data inputs of its copies NULL while RST is high, so that the case cannot arise there.
 
 The columns read RST and Z (the NOR), then B A Y A B. The NMOS strip runs without a break and the PMOS strip breaks once, between the NOR and the TH22 part. The poly of the Z column steps sideways by 0.15 µm between the two strips, which closes the PMOS strip to exactly nine sites. A and B run as nested Metal1 strips, and Z and the feedback from Y to the hold gates run on Metal2.
 
@@ -107,11 +107,11 @@ The columns read RST and Z (the NOR), then B A Y A B. The NMOS strip runs withou
 | RST | 0.48, 1.68 |
 | Y | 0.96, 2.94 |
 
-The six copies in knv_regtmr_1 are placed as subcells, so these pins are where the register's own wiring reaches the cell.
+knv_regtmr_1 is to place six copies as subcells, so these pins are where its own wiring will reach the cell.
 
 ## knv_th34w2_1
 
-TH34W2 is the adder's sum gate, a 3-of-4 threshold gate in which A counts twice. Y is asserted on A·(B + C + D) + B·C·D and de-asserted once every input is de-asserted. The cell has 26 transistors, four of them with two fingers, in 19 sites (9.12 µm, 34.47 µm²), 0.79 of the 43.51 µm² of the smallest kit composition.
+TH34W2 is the adder's sum gate, a 3-of-4 threshold gate in which A counts twice. Y is asserted on A·(B + C + D) + B·C·D and de-asserted once every input is de-asserted. The cell has 26 transistors, three of them with two fingers, in 19 sites (9.12 µm, 34.47 µm²), 0.79 of the 43.51 µm² of the smallest kit composition (sg13g2_a22oi_1 of sg13g2_nor3_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_nand3_1, 177 ps rise and 217 ps fall at the typical corner with 5 fF, as the Knevra architecture gives them under Threshold gates). No sizing bench measures this cell yet, so its delays below are read from the typical Liberty at 18.6 ps and 5 fF.
 
 | Network | Transistors | Type | W (µm) | Conducts when |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ The first layout, 16 sites wide, had every reset device at 1.19 µm and the hold
 | Y rising, worst input (B) | 163.3 ps | 188.8 ps | 177 ps |
 | Z with A alone asserted and Y low, 5 µA | 7.1% of VDD | 4.6% of VDD | 5% |
 
-The hold margin is met, and the two edges miss by 5 ps and 12 ps. The rise is slower than in the first layout, and Z now carries more and wider drains. About 20 column orders were compared during the drawing, and all of them left the fall with B last between 213 and 226 ps in a transient of the extracted cell with a 20 ps ramp. Both misses stay in `signoff/pending`.
+The hold margin is met, and the two edges miss by 5 ps and 12 ps. The rise is slower than in the first layout, and Z now carries more and wider drains. Both misses stay in `signoff/pending`.
 
 Every PMOS finger is nearly as tall as the band that PMOS gates may use (1.19 µm of 1.24 µm), so the 15 PMOS fingers and the inverter need 16 columns in one strip. The PMOS network has four nodes of odd degree (p3, Z, p4 and Y), so that strip breaks once, and with every gap at its minimum it needs at least 8.81 µm, more than 18 sites. The columns read as follows, from the left.
 
