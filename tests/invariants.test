@@ -313,6 +313,51 @@ test invariants-bad-20 {a dual-rail output that never leaves NULL, and a pair ne
     file delete -force $folder
 } -result {1 1 1 1}
 
+test invariants-bad-21 {a table whose time goes back by one row} -setup {
+    set folder [invariants_folder]
+    set text [invariants_text [invariants_case hysteresis_equal.data]]
+    regsub { 2\.00000000e-09 } $text { 0.50000000e-09 } text
+    invariants_save [file join $folder back.data] $text
+} -body {
+    invariants::check [file join $folder back.data] [invariants::description [invariants_case th22.desc]]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {the table */back.data: time column 1 goes back from 1.00000000e-09 to 0.50000000e-09}
+
+test invariants-bad-22 {a VCD that holds Y in two scopes} -setup {
+    set folder [invariants_folder]
+    set lines [list {$timescale 1ns $end} {$scope module top $end} {$var wire 1 ! A $end} {$var wire 1 " B $end}]
+    lappend lines {$var wire 1 # Y $end} {$scope module inner $end} {$var wire 1 $ Y $end} {$upscope $end}
+    lappend lines {$upscope $end} {$enddefinitions $end} #0 {$dumpvars} 0! 0\" 0# 0$ {$end} #5 1! 1\" 1# 1$ #10
+    invariants_save [file join $folder twice.vcd] "[join $lines \n]\n"
+} -body {
+    invariants::check [file join $folder twice.vcd] [invariants::description [invariants_case th22.desc]]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {the name Y is ambiguous in the VCD */twice.vcd: *}
+
+test invariants-bad-23 {a VCD that holds Y as two bits} -setup {
+    set folder [invariants_folder]
+    set lines [list {$timescale 1ns $end} {$scope module top $end} {$var wire 1 ! A $end} {$var wire 1 " B $end}]
+    lappend lines {$var wire 2 # Y $end} {$upscope $end} {$enddefinitions $end} #0 {$dumpvars} 0! 0\" {b00 #} {$end} #10
+    invariants_save [file join $folder wide.vcd] "[join $lines \n]\n"
+} -body {
+    invariants::check [file join $folder wide.vcd] [invariants::description [invariants_case th22.desc]]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {the VCD */wide.vcd holds * as 2 bits, not one}
+
+test invariants-bad-24 {a description whose vdd is zero, negative or a word} -body {
+    set messages {}
+    foreach vdd {0 -1.2 one} {
+        set description [invariants::description [invariants_case th22.desc]]
+        dict set description vdd $vdd
+        catch {invariants::check [invariants_case hysteresis_equal.data] $description} message
+        lappend messages $message
+    }
+    set messages
+} -result {{the description's vdd is '0', not a positive number} {the description's vdd is '-1.2', not a positive number} {the description's vdd is 'one', not a positive number}}
+
 test invariants-exercised-once {Y asserted in one sample only is enough to judge hysteresis} -setup {
     set folder [invariants_folder]
     set text [invariants_text [invariants_case never_asserted.data]]
