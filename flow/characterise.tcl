@@ -144,12 +144,17 @@ proc char::ramp {slew_ns} {
 }
 
 # Waveforms that take the cell from all inputs low along a path of vectors,
-# one input at a time, each change followed by the rest. The time returned
-# is the end of the last rest.
-proc char::stimulus {cell vdd path} {
+# one input at a time, each change followed by the rest, or by last_rest
+# after the last change where it is given. The time returned is the end of
+# the last rest.
+proc char::stimulus {cell vdd path {last_rest ""}} {
     variable lead
     variable reach_ramp
     variable rest
+
+    if {$last_rest eq ""} {
+        set last_rest $rest
+    }
 
     set pins [ncl::pins $cell]
     set start [lindex $path 0]
@@ -161,7 +166,9 @@ proc char::stimulus {cell vdd path} {
         dict set waves $pin [list 0 [level $value $vdd]]
     }
     set time $lead
+    set steps [expr {[llength $path] - 1}]
     foreach from [lrange $path 0 end-1] to [lrange $path 1 end] {
+        incr steps -1
         set changed {}
         for {set index 0} {$index < [llength $pins]} {incr index} {
             if {[lindex $from $index] != [lindex $to $index]} {
@@ -175,9 +182,9 @@ proc char::stimulus {cell vdd path} {
         dict lappend waves [lindex $pins $index] \
             $time [level [lindex $from $index] $vdd] \
             [expr {$time + $reach_ramp}] [level [lindex $to $index] $vdd]
-        set time [expr {$time + $reach_ramp + $rest}]
+        set time [expr {$time + $reach_ramp + ($steps ? $rest : $last_rest)}]
     }
-    dict create waves $waves time [expr {max($time, $rest)}] vector [lindex $path end]
+    dict create waves $waves time [expr {max($time, $last_rest)}] vector [lindex $path end]
 }
 
 # Adds a ramp of one pin at the stimulus' time, and returns the waveforms
@@ -304,14 +311,12 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
 proc char::leakage_plan {cell corner vector output {longer ""}} {
     variable leakage_interval
     variable loads
-    variable rest
 
     set vdd [dict get $corner vdd]
-    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $output]]
+    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $output] $longer]
     set end [dict get $stimulus time]
     set describe "leakage in state [state_text $cell $vector $output]"
     if {$longer ne ""} {
-        set end [expr {$end - $rest + $longer}]
         append describe ", rest [format %g [expr {$longer * 1e6}]] us"
     }
     set grid [grid $end 1e-9 1e-9 1e-9 1e-9]
