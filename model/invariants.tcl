@@ -192,9 +192,8 @@ proc invariants::signals {description} {
 
 # VCD, as a dict of unit (s per tick), vars ({path id size} each), changes
 # (id to a list of time and value) and last (the last time)
-proc invariants::read_vcd {path} {
+proc invariants::read_vcd {path text} {
     variable units
-    set text [read_text $path trace]
     if {[string index $text end] ne "\n"} {
         error "the VCD $path ends inside a line, so it is cut off"
     }
@@ -390,8 +389,7 @@ proc invariants::vcd_events {trace path name} {
 # wrdata table, as a dict of each column's header name and its list of
 # values, in columns, of the scale column of each value column, in scales,
 # and of the earliest last time of any scale column, in last
-proc invariants::read_wrdata {path} {
-    set text [read_text $path trace]
+proc invariants::read_wrdata {path text} {
     if {[string index $text end] ne "\n"} {
         error "the table $path ends inside a line, so it is cut off"
     }
@@ -653,7 +651,7 @@ proc invariants::check {path description} {
 
     set signals [dict create]
     if {[string index [string trimleft $text] 0] eq "\$"} {
-        set trace [read_vcd $path]
+        set trace [read_vcd $path $text]
         set unit [dict get $trace unit]
         foreach name $names {
             dict set signals $name [vcd_events $trace $path $name]
@@ -667,7 +665,7 @@ proc invariants::check {path description} {
             }
             set level [expr {[dict get $description vdd] / 2.0}]
         }
-        set trace [read_wrdata $path]
+        set trace [read_wrdata $path $text]
         foreach name $names {
             dict set signals $name [wrdata_events $trace $path $name $level]
         }
