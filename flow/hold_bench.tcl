@@ -18,8 +18,7 @@ proc hold_bench::cells {} {
     }
 }
 
-# Name of a block, such as hold1_bc or th22_hold1_a. TH23 keeps the names
-# without a cell prefix that its earlier runs and results use.
+# Name of a block, such as th23_hold1_bc or th22_hold1_a
 proc hold_bench::tag {cell vector output} {
     set asserted {}
     foreach pin [ncl::pins $cell] value $vector {
@@ -27,10 +26,7 @@ proc hold_bench::tag {cell vector output} {
             append asserted [string tolower $pin]
         }
     }
-    set prefix ""
-    if {$cell ne "knv_th23_1"} {
-        regsub {^knv_(.*)_[0-9]+$} $cell {\1_} prefix
-    }
+    regsub {^knv_(.*)_[0-9]+$} $cell {\1_} prefix
     return ${prefix}hold${output}_$asserted
 }
 
