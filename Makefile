@@ -7,7 +7,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
-BUILT_LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/knevra_site.lef
+BUILT_LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/knevra_site.lef $(BUILD)/lef/knevra.lef
 
 # Liberty of every corner of the specification, the Verilog models and a
 # datasheet for each threshold gate
@@ -73,6 +73,11 @@ $(CELLS:%=$(BUILD)/lef/%.lef): $(BUILD)/lef/%.lef: cells/%.mag flow/views.tcl te
 $(BUILD)/lef/knevra_site.lef: flow/views.tcl template.tcl
 	@mkdir -p $(BUILD)/log
 	CELL=site $(MAGIC) flow/views.tcl < /dev/null > $(BUILD)/log/views_site.log 2>&1 || { grep '^views:' $(BUILD)/log/views_site.log || tail -20 $(BUILD)/log/views_site.log; echo "log: $(BUILD)/log/views_site.log"; exit 1; }
+
+# One LEF of the site and every cell, for flows that read the library at once
+$(BUILD)/lef/knevra.lef: $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/knevra_site.lef flow/views.tcl template.tcl
+	@mkdir -p $(BUILD)/log
+	CELL=library CELLS="$(CELLS)" $(MAGIC) flow/views.tcl < /dev/null > $(BUILD)/log/views_library.log 2>&1 || { grep '^views:' $(BUILD)/log/views_library.log || tail -20 $(BUILD)/log/views_library.log; echo "log: $(BUILD)/log/views_library.log"; exit 1; }
 
 # Committed LEF follows the built one, and only once every view is built
 lef: views
