@@ -55,6 +55,100 @@ The specification's part of the configuration, `signoff/knevra.limits.toml`, mus
 rsync -rl --exclude pending ../shared/lock/ .
 ```
 
+## Using the library
+
+Our cells stand in the rows of a block beside the kit's cells. They have their own site, KnevraSite, which is 0.48 by 3.78 µm like the kit's CoreSite, and they carry no well or substrate ties, so every row that can hold them needs our tap cell knv_tap_1. The examples below run in the block's folder with this repository at `knevra/` (a checkout or a link), for a netlist `top.v` of module `top`, its constraints `top.sdc` and a testbench `tb.v`. `tests/usage.test` runs every block of this section on the example in `tests/cases/usage/`.
+
+The kit's files are in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/`, ours in this repository.
+
+| View | Kit | Knevra |
+|---|---|---|
+| technology LEF | `lef/sg13g2_tech.lef` | |
+| cell LEF | `lef/sg13g2_stdcell.lef` | `lef/knevra.lef` |
+| Liberty, typ_1p20V_25C | `lib/sg13g2_stdcell_typ_1p20V_25C.lib` | `lib/knevra_typ_1p20V_25C.lib` |
+| Liberty, slow_1p08V_125C | `lib/sg13g2_stdcell_slow_1p08V_125C.lib` | `lib/knevra_slow_1p08V_125C.lib` |
+| Liberty, fast_1p32V_m40C | `lib/sg13g2_stdcell_fast_1p32V_m40C.lib` | `lib/knevra_fast_1p32V_m40C.lib` |
+| Verilog | `verilog/sg13g2_stdcell.v`, `verilog/sg13g2_udp.v` | `verilog/knevra.v` |
+
+### OpenROAD
+
+The technology LEF is read first, then the kit's cells, then `lef/knevra.lef`, which holds the site and every cell. The three files read with no warning. The per-cell files `lef/CELL.lef` leave the site out, so `lef/knevra_site.lef` must be read before them, or OpenROAD warns that the site is unknown.
+
+```tcl openroad
+set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+read_lef $kit/lef/sg13g2_tech.lef
+read_lef $kit/lef/sg13g2_stdcell.lef
+read_lef knevra/lef/knevra.lef
+read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty knevra/lib/knevra_typ_1p20V_25C.lib
+read_verilog top.v
+link_design top
+```
+
+The floorplan is the kit's. When the netlist holds any of our cells, OpenROAD 26Q2 with `initialize_floorplan -site CoreSite` lays a row of KnevraSite over every row of CoreSite, so our cells can be placed in any row of the core and only the taps make a row safe for them. Every row gets knv_tap_1 at the positions of `taps::positions` in `flow/taps.tcl`, which are a tap at each end and the others 55.68 µm apart, shifted by half that in alternate rows. The core must have an even number of rows, so that each NWell has its partner row across VDD. The taps are placed FIRM, and the placers leave them where they are.
+
+```tcl openroad
+initialize_floorplan -die_area {0 0 70.08 22.68} -core_area {4.80 3.78 65.28 18.90} -site CoreSite
+source knevra/template.tcl
+source knevra/flow/taps.tcl
+set block [ord::get_db_block]
+set micron [expr {double([$block getDbUnitsPerMicron])}]
+set bottom [[$block getCoreArea] yMin]
+foreach row [$block getRows] {
+    if {[[$row getSite] getName] ne $template(site_name)} {
+        continue
+    }
+    set box [$row getBBox]
+    set index [expr {round(([$box yMin] - $bottom) / $micron / $template(row_height))}]
+    set width [expr {([$box xMax] - [$box xMin]) / $micron}]
+    foreach left [taps::positions template $width $index] {
+        set location [list [expr {[$box xMin] / $micron + $left}] [expr {[$box yMin] / $micron}]]
+        place_inst -name tap_[incr number] -cell $template(tap_cell) -location $location \
+            -orientation [$row getOrient] -status FIRM
+    }
+}
+```
+
+```tcl openroad
+make_tracks
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement
+detailed_placement
+check_placement
+```
+
+### OpenSTA
+
+The SDF for Icarus must be written with `-include_typ`. Icarus takes the typical value of each triplet, and plain `write_sdf` writes `(min::max)` with none, so Icarus drops every IOPATH without a word and the cells keep the specify delays of `verilog/knevra.v`, which hold at the nominal slew and load only.
+
+```tcl opensta
+set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty knevra/lib/knevra_typ_1p20V_25C.lib
+read_verilog top.v
+link_design top
+read_sdc top.sdc
+write_sdf -include_typ top.sdf
+```
+
+### Icarus Verilog
+
+The testbench annotates the block's instance, here `dut`.
+
+```verilog testbench
+initial $sdf_annotate("top.sdf", dut);
+```
+
+The kit's two files are needed only when the block uses kit cells, and iverilog prints a `sorry` or a warning for many of their specify blocks.
+
+```sh icarus
+kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+iverilog -gspecify -ginterconnect -o top.vvp tb.v top.v knevra/verilog/knevra.v $kit/sg13g2_stdcell.v $kit/sg13g2_udp.v
+vvp top.vvp
+```
+
+`-gspecify` keeps the specify blocks that take the delays. OpenSTA writes an INTERCONNECT entry for every net, and without `-ginterconnect` each of them gives `SDF ERROR: ... Could not find intermodpath!`. Even with `-include_typ` OpenSTA writes VOLTAGE and TEMPERATURE in the header with no typical value, so vvp prints `SDF ERROR: top.sdf:N: Chosen value not defined.` for those two lines. They leave the delays alone, and any other `SDF ERROR` is a fault.
+
 ## Repository
 
 | Folder | Holds |
