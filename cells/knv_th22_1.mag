@@ -227,10 +227,13 @@ rect 238 106 278 110
 << metal2 >>
 rect 238 556 278 565
 rect 278 516 741 556
-rect 238 146 278 516
+rect 310 146 350 516
+rect 278 106 350 146
 rect 701 340 741 516
 rect 701 291 741 300
 rect 238 97 278 106
+rect 229 106 238 146
+rect 229 516 238 556
 << labels >>
 flabel metal1 181 336 441 368 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input

@@ -334,6 +334,10 @@ rect 1477 340 1509 372
 rect 1681 340 1713 372
 rect 1375 204 1407 236
 << metal1 >>
+rect 75 272 117 366
+rect 363 307 405 372
+rect 555 288 597 366
+rect 1419 272 1461 372
 rect 0 712 1824 800
 rect 1416 620 1468 712
 rect 28 588 38 620
