@@ -1,11 +1,14 @@
 # Consistency checks of the template and of the LEF views
 
 namespace eval checks {
-    # Kit rules M1.a, M1.b, V1.a, V1.c, Act.b and pSD.b
+    # Kit rules M1.a, M1.b, M2.b, V1.a, V1.c, Act.b and pSD.b, and the
+    # long side of the Metal2 pad of the kit's Via1 vias
     variable metal1_width 0.16
     variable metal1_space 0.18
+    variable metal2_space 0.21
     variable via1_size 0.19
     variable via1_enclosure 0.01
+    variable via1_metal2_pad 0.29
     variable active_space 0.21
     variable psd_space 0.31
     variable tolerance 1e-6
@@ -528,6 +531,7 @@ proc checks::read_lef {path} {
                     MACRO {
                         lappend lef(macros) $name
                         set lef(macro,$name,pins) {}
+                        set lef(obs,$name,rects) {}
                     }
                     SITE {
                         lappend lef(sites) $name
@@ -607,6 +611,8 @@ proc checks::read_lef {path} {
                     lappend problems "$here: RECT comes before any LAYER"
                 } elseif {$context eq "PORT"} {
                     lappend lef(pin,$macro,$owner,rects) [list $layer {*}$values]
+                } elseif {$macro ne ""} {
+                    lappend lef(obs,$macro,rects) [list $layer {*}$values]
                 }
             }
             PORT,POLYGON - OBS,POLYGON {
@@ -638,32 +644,99 @@ proc checks::numbers {values} {
     return 1
 }
 
-# True when the rectangle holds a track intersection of a pin track with the
-# half width of a Metal1 wire to spare on every side. Vertical tracks on the
-# cell's sides are shared with the neighbour, so only those inside the cell
-# by that margin count.
-proc checks::covers_intersection {rect width arrayName} {
+# Half the side of the square around an intersection that the cell's own
+# Metal2 must keep out of, so that the router's Via1 pad fits there in either
+# orientation with Metal2 spacing around it
+proc checks::metal2_keepout {} {
+    variable via1_metal2_pad
+    variable metal2_space
+    expr {$via1_metal2_pad / 2.0 + $metal2_space}
+}
+
+# True when no rectangle of the list reaches into the keep-out square of the
+# intersection at x, y. A rectangle that ends on the square's edge keeps the
+# spacing exactly.
+proc checks::intersection_free {x y metal2} {
+    variable tolerance
+    set reach [expr {[checks::metal2_keepout] - $tolerance}]
+    foreach rect $metal2 {
+        lassign $rect left bottom right top
+        if {$left < $x + $reach && $right > $x - $reach
+                && $bottom < $y + $reach && $top > $y - $reach} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# True when the union of the rectangles covers the box. The box is cut at
+# every rectangle edge inside it, and each piece must lie in one rectangle.
+proc checks::union_covers {rects box} {
+    variable tolerance
+    lassign $box box_left box_bottom box_right box_top
+    set xs [list $box_left $box_right]
+    set ys [list $box_bottom $box_top]
+    foreach rect $rects {
+        lassign $rect left bottom right top
+        foreach x [list $left $right] {
+            if {$x > $box_left && $x < $box_right} {
+                lappend xs $x
+            }
+        }
+        foreach y [list $bottom $top] {
+            if {$y > $box_bottom && $y < $box_top} {
+                lappend ys $y
+            }
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] {
+        set x [expr {($x0 + $x1) / 2.0}]
+        foreach y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+            set y [expr {($y0 + $y1) / 2.0}]
+            set inside 0
+            foreach rect $rects {
+                lassign $rect left bottom right top
+                if {$x > $left - $tolerance && $x < $right + $tolerance
+                        && $y > $bottom - $tolerance && $y < $top + $tolerance} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Track intersections of pin tracks that the union of a pin's rectangles
+# holds with the half width of a Metal1 wire to spare on every side, as {x y}
+# pairs. Vertical tracks on the cell's sides are shared with the neighbour,
+# so only those inside the cell by that margin count.
+proc checks::covered_intersections {rects width arrayName} {
     upvar 1 $arrayName template
     variable metal1_width
     variable tolerance
-    lassign $rect left bottom right top
     set margin [expr {$metal1_width / 2.0 - $tolerance}]
+    set covered {}
     for {set track $template(pin_track_first)} {$track <= $template(pin_track_last)} {incr track} {
         set y [expr {$template(htrack_offset) + $track * $template(htrack_pitch)}]
-        if {$y - $bottom < $margin || $top - $y < $margin} {
-            continue
-        }
         for {set column 0} {1} {incr column} {
             set x [expr {$template(vtrack_offset) + $column * $template(vtrack_pitch)}]
             if {$width - $x < $margin} {
                 break
             }
-            if {$x >= $margin && $x - $left >= $margin && $right - $x >= $margin} {
-                return 1
+            if {$x >= $margin && [checks::union_covers $rects [list \
+                    [expr {$x - $margin}] [expr {$y - $margin}] \
+                    [expr {$x + $margin}] [expr {$y + $margin}]]]} {
+                lappend covered [list $x $y]
             }
         }
     }
-    return 0
+    return $covered
 }
 
 proc checks::site_problems {lefName site arrayName} {
@@ -730,7 +803,20 @@ proc checks::macro_problems {lefName macro arrayName} {
         lassign $lef(macro,$macro,origin) origin_x origin_y
     }
 
-    # Signal pins on track intersections
+    # Metal2 of each pin and of OBS, placed
+    set owners [lmap pin $lef(macro,$macro,pins) {string cat pin,$macro,$pin}]
+    foreach owner [list {*}$owners obs,$macro] {
+        set metal2($owner) {}
+        foreach rect $lef($owner,rects) {
+            lassign $rect layer left bottom right top
+            if {$layer eq "Metal2"} {
+                lappend metal2($owner) [list [expr {$left + $origin_x}] [expr {$bottom + $origin_y}] \
+                                             [expr {$right + $origin_x}] [expr {$top + $origin_y}]]
+            }
+        }
+    }
+
+    # Signal pins on track intersections, with the Metal2 over one kept free
     foreach pin $lef(macro,$macro,pins) {
         set use SIGNAL
         if {[info exists lef(pin,$macro,$pin,use)]} {
@@ -739,23 +825,39 @@ proc checks::macro_problems {lefName macro arrayName} {
         if {$use in {POWER GROUND}} {
             continue
         }
-        set reached 0
+        set shapes {}
         foreach rect $lef(pin,$macro,$pin,rects) {
             lassign $rect layer left bottom right top
-            if {$layer ne $template(pin_layer)} {
-                continue
+            if {$layer eq $template(pin_layer)} {
+                lappend shapes [list [expr {$left + $origin_x}] [expr {$bottom + $origin_y}] \
+                                     [expr {$right + $origin_x}] [expr {$top + $origin_y}]]
             }
-            set placed [list [expr {$left + $origin_x}] [expr {$bottom + $origin_y}] \
-                             [expr {$right + $origin_x}] [expr {$top + $origin_y}]]
-            if {[checks::covers_intersection $placed $width template]} {
-                set reached 1
+        }
+        set covered [checks::covered_intersections $shapes $width template]
+
+        # A pin's own Metal2 is no obstacle to its via
+        set others {}
+        foreach owner [array names metal2] {
+            if {$owner ne "pin,$macro,$pin"} {
+                lappend others {*}$metal2($owner)
+            }
+        }
+        set free 0
+        foreach point $covered {
+            if {[checks::intersection_free {*}$point $others]} {
+                set free 1
                 break
             }
         }
-        if {!$reached} {
+        if {![llength $covered]} {
             lappend problems "pin $pin of $macro has no $template(pin_layer)\
                 RECT that covers a track intersection by\
                 [expr {$checks::metal1_width / 2.0}] um"
+        } elseif {!$free} {
+            set points [lmap point $covered {format (%.3f,%.3f) {*}$point}]
+            lappend problems "pin $pin of $macro covers track intersections only\
+                where the cell's other Metal2 comes within\
+                [format %.3f [checks::metal2_keepout]] um: [join $points { }]"
         }
     }
 

@@ -62,6 +62,44 @@ test lef-pin-on-track-1 {a pin on y = 0.42 only, where track 1 is not a pin trac
     mentions [case_problems pin_on_track_1.lef] "*pin A *no Metal1 RECT*"
 } -result 1
 
+test lef-pin-two-rects-cover {two rectangles that hold x 0.96, y 1.68 only together} -body {
+    case_problems pin_two_rects_cover.lef
+} -result {}
+
+test lef-pin-two-rects-gap {the same two rectangles 0.01 um apart} -body {
+    mentions [case_problems pin_two_rects_gap.lef] "*pin A *no Metal1 RECT*"
+} -result 1
+
+# Metal2 kept 0.355 um from a pin's intersection, the 0.29 um Via1 pad's
+# half length and 0.21 um of spacing
+test lef-pin-metal2-at-keepout-x {OBS Metal2 from x 1.315, 0.355 um right of the intersection at 0.96} -body {
+    case_problems pin_metal2_at_keepout_x.lef
+} -result {}
+
+test lef-pin-metal2-in-keepout-x {the same Metal2 from x 1.310} -body {
+    case_problems pin_metal2_in_keepout_x.lef
+} -result {{pin_metal2_in_keepout_x.lef: pin A of knv_case_1 covers track intersections only where the cell's other Metal2 comes within 0.355 um: (0.960,1.680)}}
+
+test lef-pin-metal2-at-keepout-y {OBS Metal2 from y 2.035, 0.355 um above the intersection at 1.68} -body {
+    case_problems pin_metal2_at_keepout_y.lef
+} -result {}
+
+test lef-pin-metal2-in-keepout-y {the same Metal2 from y 2.030} -body {
+    mentions [case_problems pin_metal2_in_keepout_y.lef] "*pin A * other Metal2 comes within 0.355 um: (0.960,1.680)"
+} -result 1
+
+test lef-pin-metal2-over-one-of-two {Metal2 over y 2.10 leaves the intersection at y 1.68 free} -body {
+    case_problems pin_metal2_over_one_of_two.lef
+} -result {}
+
+test lef-pin-own-metal2 {a pin's own Metal2 over its intersection} -body {
+    case_problems pin_own_metal2.lef
+} -result {}
+
+test lef-pin-other-pin-metal2 {pin B's Metal2 over pin A's only intersection} -body {
+    mentions [case_problems pin_other_pin_metal2.lef] "*pin A * other Metal2 comes within*"
+} -result 1
+
 test lef-wrong-site {a cell on another site} -body {
     mentions [case_problems wrong_site.lef] "*SITE CoreSite, not KnevraSite*"
 } -result 1
