@@ -3,10 +3,11 @@ Design review
 
 The findings below are those of "Design review of the architecture" and
 keep its numbers. Findings 1 to 9 came from the review of the plan before any
-cell was drawn, and findings 12 to 16 from runs on the first drawn cells. Each
-row gives the failing case, the severity that the review gave it, the fix, and
-the test or run that covers it, with the later part that brings that test
-where it is not built yet.
+cell was drawn, findings 12 to 16 from runs on the first drawn cells, and
+finding 21 from a small block routed in OpenROAD. Each row gives the failing
+case, the severity that the review gave it, the fix, and the test or run that
+covers it, with the later part that brings that test where it is not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +157,23 @@ where it is not built yet.
      - Pins use the six tracks from y = 0.84 µm to 2.94 µm.
      - ``template-pin-track-1``, ``template-pin-track-8``,
        ``template-rail-too-near-pin-track`` and ``lef-pin-on-track-1``.
+   * - 21
+     - In OpenROAD 26Q2 ``detailed_route`` stopped with ``DRT-0073 No
+       access point`` for pin A of knv_th22_1 and pin D of knv_th34w2_1 in
+       every orientation. A Metal2 strap of the cell's own internal node lay
+       over or beside the vertical track above pin A, and pin D's only
+       intersection lay on a Metal1 stub too narrow for a Via1 pad. The LEF
+       carries the straps as OBS, so signoff's lef check passed both cells.
+     - serious
+     - The Z strap of knv_th22_1 moved off the track over A, and each pin of
+       knv_th34w2_1 gained Metal1 over an intersection that its Metal2
+       leaves free. Every pin must cover an intersection that the cell's
+       other Metal2 keeps 0.355 µm from, and OpenROAD's pin access is run
+       on every row cell alone in four orientations.
+     - ``pin-access-committed`` and its planted case
+       ``pin-access-planted-obs``, and ``lef-committed-cells`` with the
+       cases ``lef-pin-metal2-in-keepout-x`` and
+       ``lef-pin-metal2-in-keepout-y``.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -7,11 +7,11 @@ Our cells stand in rows of the same height as the kit's standard cells and use t
 | Key | Value | Reason |
 |---|---|---|
 | `row_height` | 3.78 µm | nine pitches of the horizontal tracks (0.42 µm), the kit's own height |
-| `site_name` | `KnevraSite` | a site of our own keeps our tapless cells out of rows that have no taps |
+| `site_name` | `KnevraSite` | a site of our own names the rows that our block scripts build |
 | `site_width` | 0.48 µm | one pitch of the vertical tracks, as in the kit's site |
 | `site_symmetry` | Y | as in the kit's site, so a cell can be mirrored left to right |
 
-`KnevraSite` has the size of the kit's `CoreSite`, but the placer only puts our cells into rows made of our site. Those rows are the ones our block scripts build, with the taps given below. A kit row without our taps therefore cannot receive a Knevra cell by accident.
+`KnevraSite` has the size of the kit's `CoreSite`. The site does not keep our tapless cells out of rows without taps. In OpenROAD 26Q2, `initialize_floorplan -site CoreSite` on a netlist that holds any Knevra cell lays a row of KnevraSite over every row of CoreSite, so the placer can put our cells in any row of the core (the suite's `usage-openroad-rows` runs this). What keeps every active within reach of a tie is the taps that the block script places at the positions given under Taps below.
 
 ## Supply rails
 
@@ -44,7 +44,11 @@ A row holds ten horizontal tracks, tracks 0 to 9 from y = 0 to 3.78 µm. Tracks 
 
 Every pin must cover at least one intersection of a pin track with a vertical track inside the cell. The router drops a Via1 there. The kit's Via1_XX and Via1_XY have a Metal1 pad 0.29 µm long along the track and 0.21 µm high, which is the 0.19 µm cut of rule V1.a with the 0.01 µm enclosure of rule V1.c above and below. On track 1 (y = 0.42 µm) that pad would end 0.095 µm from the VSS rail, whose edge is at 0.22 µm, and on track 8 (y = 3.36 µm) as close to VDD. Metal1 spacing (rule M1.b) asks 0.18 µm, so neither can carry a pin. On tracks 2 and 7 the pad keeps 0.515 µm. The template check also requires the opposite, that every track whose pad clears the rails is a pin track, so no usable track is left out.
 
-The intersection must lie at least half a wire width (0.08 µm) inside the pin on every side. Intersections on the cell's sides (x = 0 and x = the cell width) do not count, because a via there would land on the neighbour's side as well. For example, a pin drawn as a vertical Metal1 strip 0.20 µm wide, centred on x = 0.96 µm, that reaches from y = 1.18 µm to 1.76 µm covers two intersections, at y = 1.26 µm and 1.68 µm. A strip from y = 1.19 µm to 1.60 µm holds only the intersection at 1.26 µm, by 0.07 µm, and fails.
+The router lands its Via1 on the intersection and leaves on the Metal2 track above it, so the cell's own Metal2 must leave that spot free. At one intersection of every pin, no Metal2 of the cell other than the pin's own may come within 0.355 µm in x or y. That is half the 0.29 µm length of the Via1 Metal2 pad, in either orientation, plus the 0.21 µm Metal2 spacing of rule M2.b. Internal straps on Metal2 therefore run between the tracks over the pins or away from them, and a strap that has to cross a pin's column crosses it at least 0.355 µm above or below the intersection that the pin offers. knv_th22_1 and knv_th34w2_1 broke this in their first layouts, and OpenROAD's router found no access point for pin A of one and pin D of the other in any orientation.
+
+The intersection must lie at least half a wire width (0.08 µm) inside the pin on every side, where the pin's Metal1 shapes may cover that square together. Intersections on the cell's sides (x = 0 and x = the cell width) do not count, because a via there would land on the neighbour's side as well. For example, a pin drawn as a vertical Metal1 strip 0.20 µm wide, centred on x = 0.96 µm, that reaches from y = 1.18 µm to 1.76 µm covers two intersections, at y = 1.26 µm and 1.68 µm. A strip from y = 1.19 µm to 1.60 µm holds only the intersection at 1.26 µm, by 0.07 µm, and fails.
+
+These two rules are what the LEF check reads. The router asks for a little more, because the Via1 Metal1 pad (0.29 by 0.21 µm) must fit the pin's Metal1 without leaving a notch or a step. Pin D of the first knv_th34w2_1 met both rules on a stub 0.16 µm wide and still had no access point. So the suite also runs OpenROAD's pin access on every row cell alone in R0, MY, MX and R180, with Metal2 to Metal5 as routing layers, and that run is the one that decides (`pin-access-committed`).
 
 ## Wells and implants
 
@@ -78,7 +82,7 @@ The taps form a checkerboard, with alternate rows offset by half the in-row spac
 - x = 0 and x = W − 0.96 µm, the end taps,
 - x = k × 55.68 µm in even rows and 27.84 + k × 55.68 µm in odd rows, for k = 0, 1, 2 and so on, wherever such a tap does not overlap an end tap (0.96 µm ≤ x ≤ W − 1.92 µm).
 
-The proc `taps::positions` in `flow/taps.tcl` returns these positions. The block script `block/pnr.tcl` will source it to place the taps, and the checks below use the same proc, so they test exactly what the block contains. For a core of 235 sites (112.80 µm) the rows read as follows.
+The proc `taps::positions` in `flow/taps.tcl` returns these positions. The block script `block/pnr.tcl` will source it to place the taps, and the checks below use the same proc, so they test exactly what the block contains. These taps, and not the site, are what guarantees the 20 µm of rules LU.a and LU.b in a block, because any row of the core can hold our cells. For a core of 235 sites (112.80 µm) the rows read as follows.
 
 | Row | Taps at x (µm) | Gaps (µm) |
 |---|---|---|
