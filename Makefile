@@ -57,7 +57,7 @@ endif
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
 
-.PHONY: all views lef built-models models test suite signoff th23-sizing th23-settle th34w2-settle clean
+.PHONY: all views lef built-models models test suite signoff pin-access th23-sizing th23-settle th34w2-settle clean
 
 all: views lef models
 
@@ -121,6 +121,11 @@ suite:
 
 signoff: built-models
 	signoff run signoff/knevra.toml
+
+# OpenROAD's pin access on every row cell alone in four orientations, on the
+# committed LEF
+pin-access: lef/knevra_site.lef $(CELLS:%=lef/%.lef) flow/pin_access.tcl flow/pin_access_check.tcl signoff/knevra.toml
+	tclsh flow/pin_access_check.tcl $(BUILD)/pin_access
 
 # Netlist with parasitics that signoff simulates, for the benches and the
 # characteriser

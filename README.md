@@ -27,6 +27,7 @@ The EDA tools and `signoff` are not served by Debian here, so `.ci/run` only che
 make              # every view from source: GDS, LEF, extraction, characterisation, Liberty, Verilog, datasheets
 make test         # characterisation and the models, the tcltest suite, the sizing bench, then signoff run signoff/knevra.toml
 make signoff      # the models and sign-off alone
+make pin-access   # OpenROAD's pin access on every row cell alone in R0, MY, MX and R180
 make characterise # the ngspice runs of every modelled cell at every corner, in parallel
 make th23-sizing  # the sizing bench of knv_th23_1 on the netlist of signoff extract
 make th23-settle  # knv_th23_1's falling edge after 1 ns to 100 us in one state
@@ -42,6 +43,8 @@ The suite ends with a line `N passed, N failed` and exits non-zero on any failur
 The hold bench `bench/hold.sp` is written from the reference model by `tclsh flow/hold_bench.tcl`, which must be run again after a change to the model, and the suite fails while the committed deck differs from what it writes.
 
 The invariant checker `model/invariants.tcl` reads a VCD from Icarus or a table that ngspice writes with `wrdata`, together with a description of the signals, and reports the first violation of hysteresis, completeness of input and mutual exclusion (`tclsh model/invariants.tcl TRACE DESCRIPTION`, non-zero on a violation or an unreadable input). The suite runs it on every gate's walks in Icarus.
+
+The suite runs OpenROAD's `pin_access` on every row cell of `signoff/knevra.toml` alone, on the committed LEF, in R0, MY, MX and R180 with Metal2 to Metal5 as routing layers, and fails on any pin without an access point (`make pin-access` runs the same check). A cell added to the list is tried with no change to the test.
 
 The sizing bench judges knv_th23_1's delays and hold margin against the targets in `doc/cells.md`. A miss whose row `bench:th23_sizing:CORNER:WHAT` stands in `signoff/pending` is printed as open, and a listed row that is met fails, as in the suite.
 

@@ -76,13 +76,15 @@ TH22 is the C-element: Y is asserted once A and B are both asserted and de-asser
 | hold0 | XH0_Y in series with XH0_A ‖ XH0_B | sg13_lv_pmos | 0.77 | Y is low and either input is de-asserted |
 | inverter | XI_N, XI_P | NMOS and PMOS | 0.90, 1.12 | Y = !Z |
 
-The columns read B A Y A B, then the inverter. With the inverter, the PMOS network has four nodes of odd degree (VDD, Z, p2 and Y), so its strip needs one break, and the NMOS strip breaks in the same gap. Six gates and that break need 3.91 µm of diffusion with the insets, more than eight sites hold. Z runs on Metal1 along the PMOS strip and reaches the NMOS contact and the inverter gate through Metal2, where it is labelled.
+The columns read B A Y A B, then the inverter. With the inverter, the PMOS network has four nodes of odd degree (VDD, Z, p2 and Y), so its strip needs one break, and the NMOS strip breaks in the same gap. Six gates and that break need 3.91 µm of diffusion with the insets, more than eight sites hold. Z runs on Metal1 along the PMOS strip and reaches the NMOS contact and the inverter gate through Metal2, where it is labelled. The Metal2 strap climbs between x = 1.55 µm and 1.75 µm, so it keeps 0.59 µm from the track over pin A. In the first layout it climbed at 1.19 µm, 0.23 µm from that track, and OpenROAD found no access point for A.
+
+The tables of this note give, for each pin, the intersections whose Metal2 track the cell leaves free as the template asks.
 
 | Pin | Intersection (x, y in µm) |
 |---|---|
 | A | 0.96, 2.10 |
 | B | 0.48, 1.68 and 2.10 |
-| Y | 1.92 to 3.36, 2.10 |
+| Y | 2.40 and 2.88, 2.10 |
 
 ## knv_th22n_1
 
@@ -105,7 +107,7 @@ The columns read RST and Z (the NOR), then B A Y A B. The NMOS strip runs withou
 | A | 2.40, 2.10 |
 | B | 2.40, 1.26 |
 | RST | 0.48, 1.68 |
-| Y | 0.96, 2.94 |
+| Y | 0.96, 2.94 and 2.88, 2.10, on Y's own Metal2 |
 
 knv_regtmr_1 is to place six copies as subcells, so these pins are where its own wiring will reach the cell.
 
@@ -126,7 +128,7 @@ The first layout, 16 sites wide, had every reset device at 1.19 µm and the hold
 | Figure | First layout | This layout | Target |
 |---|---|---|---|
 | Y falling, worst input (B) | 284.7 ps | 222.4 ps | 217 ps |
-| Y rising, worst input (B) | 163.3 ps | 188.8 ps | 177 ps |
+| Y rising, worst input (B) | 163.3 ps | 188.9 ps | 177 ps |
 | Z with A alone asserted and Y low, 5 µA | 7.1% of VDD | 4.6% of VDD | 5% |
 
 The hold margin is met, and the two edges miss by 5 ps and 12 ps. The rise is slower than in the first layout, and Z now carries more and wider drains. Both misses stay in `signoff/pending`.
@@ -154,13 +156,13 @@ XR_C's two fingers stand in columns 0 and 3. The NMOS diffusion breaks at column
 
 | Pin | Intersection (x, y in µm) |
 |---|---|
-| A | 5.76, 2.10 |
-| B | 3.36, 2.10 |
-| C | 1.44, 1.26 |
-| D | 2.40, 1.68 |
+| A | 7.20, 1.68 |
+| B | 1.92, 1.68 |
+| C | 0.48, 1.68 |
+| D | 2.88, 1.68 |
 | Y | 7.68, 1.26 |
 
-Z is labelled on Metal2.
+Z is labelled on Metal2. The internal nodes run on Metal2 across most of the cell at y = 1.0 µm to 1.2 µm and 1.68 µm to 2.41 µm, so the first layout's pins at y = 2.10 µm and 1.26 µm had Metal2 within 0.355 µm of every intersection they covered. Each pin now has a Metal1 stub, 0.21 µm wide, over an intersection on track 4 (y = 1.68 µm) that the Metal2 leaves free. D also covers 2.40, 1.68 on a stub only 0.16 µm wide, on which OpenROAD could place no Via1 pad, so the stub at 2.88 µm was added.
 
 The Liberty, Verilog model and datasheet of the three cells are written as those of knv_th23_1, and the hold bench tries every hold state of each (4 for TH22 and TH22N with RST low, 14 for TH34W2).
 
@@ -174,4 +176,4 @@ Rails, NWell and the two pSD bands only, one, two and four sites wide. The NWell
 
 ## Mixed blocks
 
-A read-out chip places our cells and sg13g2_stdcell cells in one block. Both libraries share the row height, the rails, the well and implant edges and the kit's track grid, so OpenROAD routes the block on the grid that `make_tracks` takes from the kit's technology LEF, and our pins lie on its intersections as the kit's do. The sites differ on purpose. Every kit cell carries its own ties, but ours are tapless, so a row of `KnevraSite` still needs knv_tap_1 where the template places it (at both row ends and at the in-row spacing, offset by half in alternate rows), even when kit cells stand in the same row. A row of the kit's `CoreSite` never receives one of our cells.
+A read-out chip places our cells and sg13g2_stdcell cells in one block. Both libraries share the row height, the rails, the well and implant edges and the kit's track grid, so OpenROAD routes the block on the grid that `make_tracks` takes from the kit's technology LEF, and our pins lie on its intersections as the kit's do. The sites differ on purpose. Every kit cell carries its own ties, but ours are tapless, so a row of `KnevraSite` still needs knv_tap_1 where the template places it (at both row ends and at the in-row spacing, offset by half in alternate rows), even when kit cells stand in the same row. The site does not keep our cells out of the kit's rows. OpenROAD 26Q2 lays a row of `KnevraSite` over every row of `CoreSite` when the netlist holds one of our cells, so the taps that the block script places are what keeps every active within 20 µm of a tie.
