@@ -98,7 +98,7 @@ module knv_th22_1 (A, B, Y);
 
     specify
         (A => Y) = (0.089, 0.124);
-        (B => Y) = (0.098, 0.114);
+        (B => Y) = (0.098, 0.115);
     endspecify
 endmodule
 `endcelldefine
@@ -128,7 +128,7 @@ module knv_th34w2_1 (A, B, C, D, Y);
     specify
         (A => Y) = (0.158, 0.217);
         (B => Y) = (0.189, 0.222);
-        (C => Y) = (0.165, 0.206);
+        (C => Y) = (0.166, 0.206);
         (D => Y) = (0.159, 0.184);
     endspecify
 endmodule

@@ -18,7 +18,7 @@ The input capacitance is the mean of the rising and the falling capacitance in t
 
 | Pin | Direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) | fast_1p32V_m40C (fF) |
 |---|---|---|---|---|
-| A | input | 4.05 | 3.93 | 4.19 |
+| A | input | 4.05 | 3.92 | 4.18 |
 | B | input | 4.42 | 4.25 | 4.61 |
 | Y | output |  |  |  |
 
@@ -34,23 +34,23 @@ Delays run from 50% of the input to 50% of Y, and transitions from 20% to 80%, w
 
 | Corner | Edge of Y | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 86.0 (B) | 98.0 (B) | 153.1 (B) | 268.0 (B) |
-| typ_1p20V_25C | fall | 113.5 (A) | 123.6 (A) | 170.2 (A) | 247.3 (A) |
-| slow_1p08V_125C | rise | 136.1 (B) | 154.9 (B) | 241.3 (B) | 422.5 (B) |
-| slow_1p08V_125C | fall | 175.4 (A) | 191.8 (A) | 267.0 (A) | 394.1 (A) |
-| fast_1p32V_m40C | rise | 59.4 (B) | 67.2 (B) | 103.0 (B) | 176.0 (B) |
-| fast_1p32V_m40C | fall | 73.8 (A) | 80.5 (A) | 111.3 (A) | 163.0 (A) |
+| typ_1p20V_25C | rise | 86.2 (B) | 98.2 (B) | 153.3 (B) | 268.2 (B) |
+| typ_1p20V_25C | fall | 113.6 (A) | 123.8 (A) | 170.4 (A) | 247.5 (A) |
+| slow_1p08V_125C | rise | 136.4 (B) | 155.2 (B) | 241.7 (B) | 422.9 (B) |
+| slow_1p08V_125C | fall | 175.7 (A) | 192.0 (A) | 267.3 (A) | 394.4 (A) |
+| fast_1p32V_m40C | rise | 59.5 (B) | 67.3 (B) | 103.2 (B) | 176.1 (B) |
+| fast_1p32V_m40C | fall | 73.9 (A) | 80.6 (A) | 111.5 (A) | 163.2 (A) |
 
 ### Transition (ps)
 
 | Corner | Edge of Y | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 28.0 (B) | 43.4 (B) | 114.1 (B) | 279.3 (B) |
-| typ_1p20V_25C | fall | 32.9 (A) | 41.4 (A) | 80.7 (A) | 174.9 (B) |
-| slow_1p08V_125C | rise | 43.8 (B) | 67.6 (B) | 176.9 (A) | 432.0 (B) |
-| slow_1p08V_125C | fall | 52.4 (A) | 66.5 (A) | 131.2 (A) | 287.7 (A) |
-| fast_1p32V_m40C | rise | 19.1 (B) | 28.9 (B) | 73.8 (A) | 179.3 (A) |
-| fast_1p32V_m40C | fall | 21.2 (B) | 27.2 (B) | 54.5 (A) | 119.5 (A) |
+| typ_1p20V_25C | rise | 28.0 (B) | 43.4 (B) | 114.1 (B) | 279.1 (B) |
+| typ_1p20V_25C | fall | 32.9 (A) | 41.5 (A) | 80.8 (A) | 175.0 (B) |
+| slow_1p08V_125C | rise | 43.9 (B) | 67.6 (B) | 176.9 (A) | 432.0 (B) |
+| slow_1p08V_125C | fall | 52.5 (A) | 66.6 (A) | 131.3 (A) | 287.8 (A) |
+| fast_1p32V_m40C | rise | 19.1 (B) | 28.9 (B) | 73.8 (B) | 179.3 (A) |
+| fast_1p32V_m40C | fall | 21.3 (B) | 27.2 (A) | 54.5 (A) | 119.5 (A) |
 
 ## Energy
 
@@ -58,9 +58,9 @@ Internal energy of one edge of Y, in fJ, at an input slew of 18.6 ps and a load 
 
 | Corner | Y rise | Y fall |
 |---|---|---|
-| typ_1p20V_25C | 6.81 (B) | 17.32 (A) |
-| slow_1p08V_125C | 5.61 (B) | 13.66 (A) |
-| fast_1p32V_m40C | 8.11 (B) | 21.55 (A) |
+| typ_1p20V_25C | 6.83 (B) | 17.35 (A) |
+| slow_1p08V_125C | 5.62 (B) | 13.68 (A) |
+| fast_1p32V_m40C | 8.13 (B) | 21.59 (A) |
 
 ## Leakage
 

@@ -30,10 +30,10 @@ The input capacitance is the mean of the rising and the falling capacitance in t
 
 | Pin | Direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) | fast_1p32V_m40C (fF) |
 |---|---|---|---|---|
-| A | input | 5.29 | 5.11 | 5.48 |
-| B | input | 7.92 | 7.62 | 8.24 |
-| C | input | 8.66 | 8.41 | 8.96 |
-| D | input | 6.55 | 6.26 | 6.85 |
+| A | input | 5.30 | 5.12 | 5.49 |
+| B | input | 7.99 | 7.69 | 8.30 |
+| C | input | 8.69 | 8.45 | 9.00 |
+| D | input | 6.60 | 6.31 | 6.90 |
 | Y | output |  |  |  |
 
 ## Size
@@ -48,21 +48,21 @@ Delays run from 50% of the input to 50% of Y, and transitions from 20% to 80%, w
 
 | Corner | Edge of Y | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 175.4 (B) | 188.8 (B) | 250.8 (B) | 368.6 (B) |
-| typ_1p20V_25C | fall | 203.4 (B) | 222.4 (B) | 309.7 (B) | 409.5 (B) |
-| slow_1p08V_125C | rise | 283.1 (B) | 304.3 (B) | 401.7 (B) | 586.6 (B) |
-| slow_1p08V_125C | fall | 314.2 (B) | 344.1 (B) | 481.4 (B) | 641.9 (B) |
+| typ_1p20V_25C | rise | 175.5 (B) | 188.9 (B) | 250.9 (B) | 368.7 (B) |
+| typ_1p20V_25C | fall | 203.5 (B) | 222.4 (B) | 309.7 (B) | 409.5 (B) |
+| slow_1p08V_125C | rise | 283.2 (B) | 304.4 (B) | 401.9 (B) | 586.7 (B) |
+| slow_1p08V_125C | fall | 314.3 (B) | 344.2 (B) | 481.5 (B) | 641.9 (B) |
 | fast_1p32V_m40C | rise | 122.2 (B) | 131.1 (B) | 172.2 (B) | 247.7 (B) |
-| fast_1p32V_m40C | fall | 131.4 (B) | 143.3 (B) | 198.2 (B) | 263.9 (B) |
+| fast_1p32V_m40C | fall | 131.4 (B) | 143.4 (B) | 198.3 (B) | 263.9 (B) |
 
 ### Transition (ps)
 
 | Corner | Edge of Y | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 39.5 (A) | 54.0 (A) | 120.6 (B) | 282.6 (B) |
-| typ_1p20V_25C | fall | 61.9 (A) | 72.3 (C) | 124.7 (B) | 205.0 (B) |
-| slow_1p08V_125C | rise | 62.2 (A) | 84.5 (A) | 187.4 (D) | 437.8 (A) |
-| slow_1p08V_125C | fall | 96.7 (C) | 114.2 (C) | 197.3 (B) | 330.8 (B) |
+| typ_1p20V_25C | rise | 39.5 (A) | 54.0 (A) | 120.6 (B) | 282.7 (B) |
+| typ_1p20V_25C | fall | 62.0 (A) | 72.4 (C) | 124.7 (B) | 205.0 (B) |
+| slow_1p08V_125C | rise | 62.2 (A) | 84.5 (A) | 187.5 (D) | 437.8 (A) |
+| slow_1p08V_125C | fall | 96.7 (C) | 114.2 (C) | 197.4 (B) | 330.9 (B) |
 | fast_1p32V_m40C | rise | 27.5 (A) | 36.8 (A) | 79.4 (B) | 182.1 (A) |
 | fast_1p32V_m40C | fall | 39.6 (A) | 46.7 (B) | 80.6 (B) | 137.6 (B) |
 
@@ -72,9 +72,9 @@ Internal energy of one edge of Y, in fJ, at an input slew of 18.6 ps and a load 
 
 | Corner | Y rise | Y fall |
 |---|---|---|
-| typ_1p20V_25C | 9.83 (B) | 34.22 (A) |
-| slow_1p08V_125C | 8.35 (B) | 25.98 (A) |
-| fast_1p32V_m40C | 11.69 (B) | 43.35 (A) |
+| typ_1p20V_25C | 9.85 (B) | 34.24 (A) |
+| slow_1p08V_125C | 8.36 (B) | 26.00 (A) |
+| fast_1p32V_m40C | 11.71 (B) | 43.37 (A) |
 
 ## Leakage
 
