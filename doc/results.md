@@ -32,7 +32,7 @@ The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps 
 
 | Item | Budget | Measured | State |
 |---|---|---|---|
-| CI on a clean clone, eight cores | at most 45 minutes | 327 s (2 s of tool checks, 325 s of `make test`) | met |
+| CI on a clean clone, eight cores | at most 45 minutes | 243 s (1 s of tool checks, 242 s of `make test`), in `.ci/run` on a clean clone of ebd0cdf with the pin access and usage tests | met |
 | CI on a clean clone, two cores | at most 60 minutes | 679 s (1 s of tool checks, 678 s of `make test`), in a run of the same commit held to two cores with `taskset -c 6,7` | met |
 | transients for each cell and corner | at most 1,600 | 501 at the most, for knv_th34w2_1 | met |
 | phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates | knv_regtmr_1 and knv_maj3_1 are not characterised yet |
@@ -88,3 +88,19 @@ knv_th34w2_1 shows the same effect. `make th34w2-settle` measures two falling ed
 | 100 µs | 468.3 | 187.5 | 676.9 | 243.8 |
 
 In the first, 16-site layout of knv_th34w2_1 (commit a6146d1) the transitions at these two points moved from 227.5 ps and 299.4 ps after 1 ns to 253.1 ps and 323.3 ps after 100 µs, and the arcs check, which measured 240.4 ps and 307.2 ps, failed both by 5.3% and 5.4%. The redrawn cell's items all pass.
+
+## Pin access
+
+On commit 161141a, OpenROAD 26Q2's `pin_access` found no access point for pin A of knv_th22_1 and pin D of knv_th34w2_1, in each of R0, MY, MX and R180, with the cells placed alone and Metal2 to Metal5 as routing layers. The test `pin-access-committed` fails on that LEF with exactly those eight pins. In knv_th22_1 the Metal2 strap of Z ran 0.23 µm beside the track over A. In knv_th34w2_1 the internal Metal2 lay within 0.355 µm of every intersection that pins A, B and C covered, and D's only free intersection sat on a Metal1 stub 0.16 µm wide. After the redraw, `make pin-access` on commit ebd0cdf found an access point for each of the 64 pins of the four gates in the four orientations, and the LEF check finds a free intersection for every pin.
+
+The new Metal1 and the moved strap change the extracted cells a little. The figures below come from `make` on commit ebd0cdf against the committed views of 161141a.
+
+| Cell | Pin | Input capacitance before, typ / slow / fast (fF) | After (fF) |
+|---|---|---|---|
+| knv_th22_1 | A | 4.05 / 3.93 / 4.19 | 4.05 / 3.92 / 4.18 |
+| knv_th34w2_1 | A | 5.29 / 5.11 / 5.48 | 5.30 / 5.12 / 5.49 |
+| knv_th34w2_1 | B | 7.92 / 7.62 / 8.24 | 7.99 / 7.69 / 8.30 |
+| knv_th34w2_1 | C | 8.66 / 8.41 / 8.96 | 8.69 / 8.45 / 9.00 |
+| knv_th34w2_1 | D | 6.55 / 6.26 / 6.85 | 6.60 / 6.31 / 6.90 |
+
+No delay or transition in the datasheets of the two cells moved by more than 0.4 ps. knv_th34w2_1 rises in 188.9 ps at the typical corner with 18.6 ps and 5 fF, 0.1 ps slower than before, and falls in 222.4 ps as before.
