@@ -165,6 +165,46 @@ test lef-every-listed-cell {every cell of the sign-off configuration has a commi
     return $missing
 } -result {}
 
+# Lines from the one that starts a block to the one that ends it, or an
+# empty list
+proc lef_block {path first last} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -exact $lines $first]
+    set end [lsearch -exact $lines $last]
+    if {$start < 0 || $end < $start} {
+        return {}
+    }
+    lrange $lines $start $end
+}
+
+test lef-library-holds-each-view {lef/knevra.lef holds the site and each listed cell as their own files do, and nothing else} -body {
+    set channel [open [file join $root signoff knevra.toml]]
+    regexp -line {^cells\s*=\s*\[(.*)\]} [read $channel] -> list
+    close $channel
+    set cells [regexp -all -inline {[A-Za-z0-9_]+} $list]
+    set library [file join $root lef knevra.lef]
+    set problems {}
+    set site [lef_block [file join $root lef knevra_site.lef] "SITE KnevraSite" "END KnevraSite"]
+    if {![llength $site] || [lef_block $library "SITE KnevraSite" "END KnevraSite"] ne $site} {
+        lappend problems "site"
+    }
+    foreach cell $cells {
+        set block [lef_block [file join $root lef $cell.lef] "MACRO $cell" "END $cell"]
+        if {![llength $block] || [lef_block $library "MACRO $cell" "END $cell"] ne $block} {
+            lappend problems $cell
+        }
+    }
+    set channel [open $library]
+    set macros [regexp -all -inline -line {^MACRO \S+$} [read $channel]]
+    close $channel
+    if {[llength $macros] != [llength $cells]} {
+        lappend problems "[llength $macros] macros for [llength $cells] cells"
+    }
+    return $problems
+} -result {}
+
 test lef-committed-site {the committed site LEF matches the template} -body {
     lef_problems [file join $root lef knevra_site.lef] template
 } -result {}

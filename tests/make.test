@@ -216,6 +216,43 @@ test views-template-garbled {a template that Tcl cannot read stops the run} -set
     file delete -force $copy
 } -result {1 1 {}}
 
+# The library LEF from the built LEF of the site and the cells named in CELLS
+proc run_library {copy cells} {
+    set ::env(CELLS) $cells
+    try {
+        run_views $copy [kit_magicrc] library
+    } finally {
+        unset ::env(CELLS)
+    }
+}
+
+test views-library {the library LEF of two built cells holds the site and both, in the order given} -setup {
+    set copy [make_copy]
+    foreach cell {site knv_fill_2 knv_fill_1} {
+        run_views $copy [kit_magicrc] $cell
+    }
+} -body {
+    lassign [run_library $copy {knv_fill_2 knv_fill_1}] status output
+    set text [bytes [file join $copy build lef knevra.lef]]
+    list $status [regexp -all -inline -line {^(?:SITE|MACRO|END) \S+$} $text]
+} -cleanup {
+    file delete -force $copy
+} -result {0 {{SITE KnevraSite} {END KnevraSite} {MACRO knv_fill_2} {END knv_fill_2} {MACRO knv_fill_1} {END knv_fill_1} {END LIBRARY}}}
+
+test views-library-missing-cell {a cell in CELLS without a built LEF stops the library LEF} -setup {
+    set copy [make_copy]
+    foreach cell {site knv_fill_1} {
+        run_views $copy [kit_magicrc] $cell
+    }
+} -body {
+    lassign [run_library $copy {knv_fill_1 knv_nosuch_1}] status output
+    list $status \
+        [lindex [regexp -all -inline -line {^views: .*$} $output] 0] \
+        [file exists [file join $copy build lef knevra.lef]]
+} -cleanup {
+    file delete -force $copy
+} -result {1 {views: library: LEF not written (knv_nosuch_1.lef)} 0}
+
 # Layouts from tests/cases/views put in as knv_fill_2
 proc views_of_case {copy name} {
     file copy -force [file join $::cases $name.mag] [file join $copy cells knv_fill_2.mag]
