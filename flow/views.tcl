@@ -29,7 +29,8 @@ proc contents {path {mode r}} {
 }
 
 # Magic writes NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and which
-# makes every LEF read in OpenROAD warn, so the line is left out.
+# makes every LEF read in OpenROAD warn. lef write has no option against it
+# in Magic 8.3, so the line is left out here.
 proc header {path source} {
     set lines [split [contents $path] \n]
     set lines [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\M}]
