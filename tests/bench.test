@@ -4,9 +4,9 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root bench th23_sizing.tcl]
 set bench_cases [file join $root tests cases th23_sizing]
-set bench_folders 0
 
 set bench_typ  {name typ_1p20V_25C process tt vdd 1.2 temp 25}
 set bench_slow {name slow_1p08V_125C process ss vdd 1.08 temp 125}
@@ -43,16 +43,8 @@ proc bench_passing {} {
     return $text
 }
 
-# A fresh folder under the system's temporary folder
 proc bench_folder {} {
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set folder [file join $base knevra_bench_[pid]_[incr ::bench_folders]]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    temporary_folder bench
 }
 
 # Runs the typical corner on a netlist with the given folders first on PATH

@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root flow checks.tcl]
 load_template [file join $root template.tcl] template
 
@@ -250,13 +251,7 @@ test cells-psd-template-lacks-bands {a template without psd_bands fails every ce
 } -result {{the template has no psd_bands}}
 
 # Cells of the sign-off configuration
-set channel [open [file join $root signoff knevra.toml]]
-set configuration [read $channel]
-close $channel
-set cells {}
-if {[regexp -line {^cells\s*=\s*\[(.*)\]} $configuration -> list]} {
-    set cells [regexp -all -inline {[A-Za-z0-9_]+} $list]
-}
+set cells [listed_cells [file join $root signoff knevra.toml]]
 
 test cells-listed {signoff/knevra.toml lists the cells} -body {
     expr {[llength $cells] > 0}

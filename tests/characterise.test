@@ -4,10 +4,10 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root flow characterise.tcl]
 set char_cases [file join $root tests cases characterise]
 set char_fixtures [file join $root tests fixtures characterise]
-set char_folders 0
 set char_typ [corners::find [corners::read [file join $root signoff knevra.limits.toml]] typ_1p20V_25C]
 
 proc char_case {name} {
@@ -18,16 +18,8 @@ proc char_arc {name} {
     dict get [char::arcs knv_th23_1] $name
 }
 
-# A fresh folder under the system's temporary folder
 proc char_folder {} {
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set folder [file join $base knevra_char_[pid]_[incr ::char_folders]]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    temporary_folder char
 }
 
 # The text with one line matching the pattern replaced

@@ -4,11 +4,11 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root model ncl.tcl]
 source [file join $root flow hold_bench.tcl]
 set hold_cases [file join $root tests cases hold]
 set hold_deck [file join $root bench hold.sp]
-set hold_folders 0
 
 namespace eval hold {}
 
@@ -287,10 +287,7 @@ proc hold::figures {parameters {file standin.spice} {cell knv_th23_1}} {
         append line " $name=$value"
     }
 
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base knevra_hold_[pid]_[incr ::hold_folders]]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [temporary_folder hold]
     try {
         set deck [split [read_text $::hold_deck] \n]
         set channel [open [file join $folder run.sp] w]

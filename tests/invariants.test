@@ -4,21 +4,15 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root model ncl.tcl]
 source [file join $root flow library.tcl]
 source [file join $root model invariants.tcl]
 
 set invariants_cases [file join $root tests cases invariants]
-set invariants_folders 0
 
 proc invariants_folder {} {
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set folder [file join $base knevra_invariants_[pid]_[incr ::invariants_folders]]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [temporary_folder invariants]
     return $folder
 }
 

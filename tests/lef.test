@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root flow checks.tcl]
 load_template [file join $root template.tcl] template
 
@@ -150,14 +151,12 @@ test lef-committed-cells {every committed cell LEF passes} -body {
 } -result {}
 
 test lef-every-listed-cell {every cell of the sign-off configuration has a committed LEF} -body {
-    set channel [open [file join $root signoff knevra.toml]]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^cells\s*=\s*\[(.*)\]} $text -> list]} {
+    set cells [listed_cells [file join $root signoff knevra.toml]]
+    if {![llength $cells]} {
         return "no cells list in signoff/knevra.toml"
     }
     set missing {}
-    foreach cell [regexp -all -inline {[A-Za-z0-9_]+} $list] {
+    foreach cell $cells {
         if {![file isfile [file join $root lef $cell.lef]]} {
             lappend missing $cell
         }
@@ -180,10 +179,10 @@ proc lef_block {path first last} {
 }
 
 test lef-library-holds-each-view {lef/knevra.lef holds the site and each listed cell as their own files do, and nothing else} -body {
-    set channel [open [file join $root signoff knevra.toml]]
-    regexp -line {^cells\s*=\s*\[(.*)\]} [read $channel] -> list
-    close $channel
-    set cells [regexp -all -inline {[A-Za-z0-9_]+} $list]
+    set cells [listed_cells [file join $root signoff knevra.toml]]
+    if {![llength $cells]} {
+        return "no cells list in signoff/knevra.toml"
+    }
     set library [file join $root lef knevra.lef]
     set problems {}
     set site [lef_block [file join $root lef knevra_site.lef] "SITE KnevraSite" "END KnevraSite"]

@@ -4,19 +4,13 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 set cases [file join $root tests cases views]
-set copies 0
 
-# A fresh copy of what make needs, under the system's temporary folder
+# A fresh copy of what make needs
 proc make_copy {} {
     global root
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set copy [file join $base knevra_make_[pid]_[incr ::copies]]
-    file delete -force $copy
-    file mkdir $copy
+    set copy [temporary_folder make]
     foreach name {Makefile template.tcl flow cells lef signoff} {
         file copy [file join $root $name] $copy
     }
@@ -41,8 +35,7 @@ proc lef_files {copy} {
 }
 
 proc cell_list {copy} {
-    regexp -line {^cells *= *\[(.*)\]} [bytes [file join $copy signoff knevra.toml]] -> cells
-    string map {\" "" , ""} $cells
+    listed_cells [file join $copy signoff knevra.toml]
 }
 
 # Exit status of a command, or the reason it did not run, and its output

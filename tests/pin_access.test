@@ -4,21 +4,14 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 set cases [file join $root tests cases pin_access]
 set config [file join $root signoff knevra.toml]
 source [file join $root flow pin_access_check.tcl]
 
-# A fresh folder under the system's temporary folder
 proc run_folder {} {
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set folder [file join $base knevra_pin_access_[pid]_[incr ::folders]]
-    file delete -force $folder
-    return $folder
+    temporary_folder pin_access
 }
-set folders 0
 
 proc case_text {name} {
     set channel [open [file join $::cases $name]]

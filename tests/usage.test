@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root flow taps.tcl]
 source [file join $root flow liberty_reader.tcl]
 
@@ -148,14 +149,8 @@ proc usage_extract_error {text label} {
 # A folder with the block's files and the repository linked as knevra
 proc usage_folder {} {
     global root usage_cases usage_folders
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set folder [file join $base knevra_usage_[pid]_[llength $usage_folders]]
+    set folder [temporary_folder usage]
     lappend usage_folders $folder
-    file delete -force $folder
-    file mkdir $folder
     foreach name {top.v top.sdc tb.v} {
         file copy [file join $usage_cases $name] $folder
     }

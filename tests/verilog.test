@@ -4,20 +4,14 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
 source [file join $root flow liberty.tcl]
 source [file join $root flow verilog.tcl]
 
 set verilog_cases [file join $root tests cases liberty]
-set verilog_folders 0
 
 proc verilog_folder {} {
-    set base /tmp
-    if {[info exists ::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    set folder [file join $base knevra_verilog_[pid]_[incr ::verilog_folders]]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [temporary_folder verilog]
     return $folder
 }
 
