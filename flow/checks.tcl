@@ -351,6 +351,109 @@ proc tap_gap_problems {arrayName width} {
     return {}
 }
 
+# Left and right edges, in um, of every instance of a subcell in a Magic
+# layout, from the translation of each `use` and the subcell's width. A
+# mirrored instance (a = -1) reaches to the left of its translation.
+proc checks::mag_instances {path subcell width} {
+    if {![file isfile $path]} {
+        error "the layout $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set unit ""
+    set instances {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            magscale {
+                lassign [lrange $words 1 end] numerator denominator
+                if {[llength $words] != 3 || ![string is integer -strict $numerator]
+                        || ![string is integer -strict $denominator] || $denominator <= 0} {
+                    error "$path line $number: garbled magscale '$line'"
+                }
+                set unit [expr {0.01 * $numerator / $denominator}]
+            }
+            use {
+                set current [lindex $words 1]
+            }
+            transform {
+                if {$current ne $subcell} {
+                    continue
+                }
+                set values [lrange $words 1 end]
+                if {[llength $values] != 6 || [lsearch -not -regexp $values {^-?[0-9]+$}] >= 0} {
+                    error "$path line $number: garbled transform '$line'"
+                }
+                lassign $values a b c d e f
+                if {$b != 0 || abs($a) != 1} {
+                    error "$path line $number: $subcell is turned, not placed\
+                        in a row orientation"
+                }
+                if {$unit eq ""} {
+                    error "$path has no magscale before its first $subcell"
+                }
+                set x [expr {$c * $unit}]
+                set left [expr {$a > 0 ? $x : $x - $width}]
+                lappend instances [list $left [expr {$left + $width}]]
+                set current ""
+            }
+        }
+    }
+    lsort -real -index 0 $instances
+}
+
+# The widest cell and the bit-slice pitch against the drawn gap cell: the
+# pitch is its width in whole sites, it fits the gap between two taps of a
+# row, and its own tap subcells keep every point of it within the tie
+# distance, so it is clean wherever it stands, also beside itself.
+proc gap_cell_problems {arrayName lefPath magPath} {
+    upvar 1 $arrayName template
+    set cell $template(gap_cell)
+    if {$cell eq "" || $template(slice_pitch) eq ""} {
+        return [list "the template gives no gap cell or no slice pitch"]
+    }
+    if {![file isfile $lefPath]} {
+        return [list "the LEF $lefPath of $cell does not exist"]
+    }
+    lassign [checks::read_lef $lefPath] problems contents
+    if {[llength $problems]} {
+        return [list "$lefPath cannot be read: [lindex $problems 0]"]
+    }
+    array set lef $contents
+    if {![info exists lef(macro,$cell,size)]} {
+        return [list "$lefPath has no SIZE of $cell"]
+    }
+    set width [lindex $lef(macro,$cell,size) 0]
+    set problems {}
+
+    set site $template(site_width)
+    set pitch [expr {ceil($width / $site - $checks::tolerance) * $site}]
+    if {![checks::same $template(slice_pitch) $pitch]} {
+        lappend problems [format "slice pitch %s um is not the width of %s\
+            (%.2f um) in whole sites, %.2f um" $template(slice_pitch) $cell $width $pitch]
+    }
+
+    lappend problems {*}[tap_gap_problems template $width]
+
+    set taps [checks::mag_instances $magPath $template(tap_cell) $template(tap_cell_width)]
+    if {![llength $taps]} {
+        lappend problems "$cell has no $template(tap_cell) of its own"
+        return $problems
+    }
+    set ties [lmap tap $taps {list {*}$tap 0.0}]
+    lassign [taps::row_worst $ties $width] distance x
+    if {$distance > $template(tap_max_distance) + $checks::tolerance} {
+        lappend problems [format "%s: x = %.3f um is %.3f um from its own\
+            nearest tie, more than %.2f um" $cell $x $distance $template(tap_max_distance)]
+    }
+    return $problems
+}
+
 # Layers of a technology LEF with their statements, as a dictionary of
 # dictionaries. Returns a list of the problems found and the layers.
 proc checks::read_tech_layers {path} {

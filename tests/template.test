@@ -49,6 +49,85 @@ test template-tap-gap-garbled-width {a gap cell width that is not a number} -bod
     mentions [tap_gap_problems template 5l.0] "*not a positive number*"
 } -result 1
 
+# Gap cell and bit-slice pitch against a drawn register
+proc gap_case {lef mag args} {
+    global root template
+    array set changed [array get template]
+    set changed(gap_cell) knv_regtmr_1
+    set changed(slice_pitch) 40.32
+    array set changed $args
+    set folder [file join $root tests cases gap_cell]
+    gap_cell_problems changed [file join $folder $lef] [file join $folder $mag]
+}
+
+test template-gap-cell-clean {a 40.32 um register with its taps at 9.60 and 29.76 um} -body {
+    gap_case register.lef two_taps.mag
+} -result {}
+
+test template-gap-cell-first-gap-at-limit {its left edge 20.00 um from the first tap} -body {
+    gap_case register.lef first_gap_at_limit.mag
+} -result {}
+
+test template-gap-cell-first-gap-past-limit {its left edge 20.01 um from the first tap} -body {
+    gap_case register.lef first_gap_past_limit.mag
+} -result {{knv_regtmr_1: x = 0.000 um is 20.010 um from its own nearest tie, more than 20.00 um}}
+
+test template-gap-cell-last-gap-at-limit {its right edge 20.00 um from a mirrored tap listed first} -body {
+    gap_case register.lef last_gap_at_limit.mag
+} -result {}
+
+test template-gap-cell-last-gap-past-limit {its right edge 20.01 um from a mirrored tap listed first} -body {
+    gap_case register.lef last_gap_past_limit.mag
+} -result {{knv_regtmr_1: x = 40.320 um is 20.010 um from its own nearest tie, more than 20.00 um}}
+
+test template-gap-cell-no-taps {a register without taps of its own} -body {
+    gap_case register.lef no_taps.mag
+} -result {{knv_regtmr_1 has no knv_tap_1 of its own}}
+
+test template-gap-cell-at-gap {a register as wide as the 54.72 um gap fits, and its taps leave the right edge 24 um away} -body {
+    gap_case register_at_gap.lef two_taps.mag slice_pitch 54.72
+} -match glob -result {{knv_regtmr_1: x = 54.720 um is 24.* um from its own nearest tie*}}
+
+test template-gap-cell-past-gap {a register 55.20 um wide does not fit the gap} -body {
+    gap_case register_past_gap.lef two_taps.mag slice_pitch 55.20
+} -match glob -result {{the 54.72 um gap between taps cannot hold knv_regtmr_1 (55.20 um wide)} *}
+
+test template-gap-cell-pitch-over {a slice pitch one site over the register's width} -body {
+    gap_case register.lef two_taps.mag slice_pitch 40.80
+} -result {{slice pitch 40.80 um is not the width of knv_regtmr_1 (40.32 um) in whole sites, 40.32 um}}
+
+test template-gap-cell-pitch-under {a slice pitch one site under the register's width} -body {
+    gap_case register.lef two_taps.mag slice_pitch 39.84
+} -result {{slice pitch 39.84 um is not the width of knv_regtmr_1 (40.32 um) in whole sites, 40.32 um}}
+
+test template-gap-cell-unset {a template without a gap cell} -body {
+    gap_case register.lef two_taps.mag gap_cell {}
+} -result {{the template gives no gap cell or no slice pitch}}
+
+test template-gap-cell-missing-lef {a register LEF that does not exist} -body {
+    gap_case missing.lef two_taps.mag
+} -match glob -result {{the LEF */missing.lef of knv_regtmr_1 does not exist}}
+
+test template-gap-cell-garbled-lef {a register LEF with a garbled SIZE} -body {
+    gap_case register_garbled.lef two_taps.mag
+} -match glob -result {*register_garbled.lef*}
+
+test template-gap-cell-missing-layout {a register layout that does not exist} -body {
+    gap_case register.lef missing.mag
+} -returnCodes error -match glob -result {the layout */missing.mag does not exist}
+
+test template-gap-cell-garbled-transform {a tap whose transform is not six whole numbers} -body {
+    gap_case register.lef garbled_transform.mag
+} -returnCodes error -match glob -result {*line 8: garbled transform*}
+
+test template-gap-cell-turned-tap {a tap turned by 90 degrees} -body {
+    gap_case register.lef turned_tap.mag
+} -returnCodes error -match glob -result {*knv_tap_1 is turned*}
+
+test template-gap-cell-no-magscale {a layout without magscale} -body {
+    gap_case register.lef no_magscale.mag
+} -returnCodes error -match glob -result {*has no magscale before its first knv_tap_1}
+
 # Row, site and tracks
 test template-row-height-not-whole-tracks {3.79 is not nine track pitches} -body {
     mentions [template_with row_height 3.79] "row height*track pitches*"

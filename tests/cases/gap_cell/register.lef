@@ -1,0 +1,9 @@
+VERSION 5.7 ;
+MACRO knv_regtmr_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 40.320 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE KnevraSite ;
+END knv_regtmr_1
+END LIBRARY
