@@ -40,6 +40,60 @@ proc header {path source} {
     close $handle
 }
 
+
+# A pin's metal above Metal2 goes to OBS. Magic writes every shape of a pin's
+# net as the pin, and knv_regtmr_1 carries KI, RST and its data rails across
+# the whole cell on Metal3, which made OpenROAD's pin access take over ten
+# minutes of CPU on that cell alone. The router reaches every pin on Metal1
+# with a Via1 and Metal2 above it, as the template requires, so the pins keep
+# those two layers and the rest stays blocked.
+proc lift_obstructions {path layers} {
+    set lines [split [contents $path] \n]
+    set kept {}
+    set lifted {}
+    set pin ""
+    set moving 0
+    foreach line $lines {
+        if {[regexp {^  PIN (\S+)$} $line -> name]} {
+            set pin $name
+            set shapes 0
+        } elseif {$pin ne "" && $line eq "  END $pin"} {
+            if {!$shapes} {
+                fail "pin $pin of [file tail $path] has no shape on [join $layers { or }]"
+            }
+            set pin ""
+        }
+        if {$pin ne "" && [regexp {^\s+LAYER (\S+) ;$} $line -> layer]} {
+            set moving [expr {$layer ni $layers}]
+        } elseif {$pin ne "" && ![regexp {^\s+RECT } $line]} {
+            set moving 0
+        }
+        if {$pin ne "" && $moving} {
+            lappend lifted $line
+            continue
+        }
+        if {$pin ne "" && [regexp {^\s+RECT } $line]} {
+            incr shapes
+        }
+        lappend kept $line
+    }
+    if {![llength $lifted]} {
+        return
+    }
+    set end [lsearch -exact $kept "  OBS"]
+    if {$end < 0} {
+        fail "[file tail $path] has pin metal above [lindex $layers end] and no OBS"
+    }
+    set close [lsearch -exact -start $end $kept "  END"]
+    if {$close < 0} {
+        fail "[file tail $path] has an OBS without its END"
+    }
+    set kept [linsert $kept $close {*}$lifted]
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept \n]
+    close $handle
+}
+
 # Lines of a built LEF from the one that starts a block to the one that ends it
 proc lef_block {path first last} {
     set lines [split [contents $path] \n]
@@ -100,13 +154,15 @@ proc check_gds {path} {
     }
 }
 
-proc check_lef {path width height} {
+proc check_lef {path width height class site} {
     global cell
     written $path LEF
     set text [contents $path]
     foreach {pattern what} [list \
         "*\nMACRO $cell\n*"           "no MACRO $cell" \
         "*\n  SIZE $width BY $height ;\n*" "no SIZE $width BY $height" \
+        "*\n  CLASS $class ;\n*"      "no CLASS $class" \
+        "*\n  SITE $site ;\n*"        "no SITE $site" \
         "*\n  PIN *"                  "no PIN" \
         "*\nEND $cell\n*"             "no END $cell" \
         "*\nEND LIBRARY*"             "no END LIBRARY"] {
@@ -196,6 +252,11 @@ proc main {} {
     if {![file isfile [file join $root cells $cell.mag]]} {
         fail "cells/$cell.mag not found"
     }
+
+    # Magic locks every file it opens. A cell that is open as a subcell in a
+    # parallel run would then load read-only here, and its LEF properties would
+    # be lost without an error, so the runs of make -j take no locks.
+    locking disable
     addpath [file join $root cells]
     load $cell -silent
     if {[tech name] ne "ihp-sg13g2"} {
@@ -237,8 +298,10 @@ proc main {} {
     lef write $cell.lef -nomaster
     written [file join $stage $cell.lef] LEF
     header [file join $stage $cell.lef] cells/$cell.mag
+    lift_obstructions [file join $stage $cell.lef] [list $template(pin_layer) [lindex $template(vtrack_layers) 0]]
     check_lef [file join $stage $cell.lef] \
-        [format %.3f [expr {$right - $left}]] [format %.3f [expr {$top - $bottom}]]
+        [format %.3f [expr {$right - $left}]] [format %.3f [expr {$top - $bottom}]] \
+        $class $template(site_name)
 
     # extraction with coupling capacitance
     extract style ngspice()
