@@ -49,10 +49,10 @@ set template(tap_spacing)    55.68
 set template(tap_max_distance) 20.0
 set template(tap_cell_width) 0.96
 
-# Widest cell that a gap between taps must hold, and the bit-slice pitch.
-# Both wait for knv_regtmr_1, so they stay empty until it is drawn.
-set template(gap_cell)       {}
-set template(slice_pitch)    {}
+# Widest cell that a gap between taps must hold, and the bit-slice pitch,
+# its width in whole sites
+set template(gap_cell)       knv_regtmr_1
+set template(slice_pitch)    37.44
 
 # characterisation point for Verilog specify delays
 set template(nominal_slew_ns) 0.0186

@@ -60,6 +60,10 @@ proc gap_case {lef mag args} {
     gap_cell_problems changed [file join $folder $lef] [file join $folder $mag]
 }
 
+test template-gap-cell-committed {the committed register fits the tap gap, its pitch is its width and its own taps reach every point} -body {
+    gap_cell_problems template [file join $root lef knv_regtmr_1.lef] [file join $root cells knv_regtmr_1.mag]
+} -result {}
+
 test template-gap-cell-clean {a 40.32 um register with its taps at 9.60 and 29.76 um} -body {
     gap_case register.lef two_taps.mag
 } -result {}

@@ -111,11 +111,11 @@ LU.b sets the limit. In whole sites, a spacing of 136 sites (65.28 µm) still pa
 
 The block's core must have an even number of rows, so that every NWell has its partner. In a core with an odd count the top row's NWell has only its own ntaps, and its worst point is at least half a spacing less half a tap from one (27.36 µm at 55.68 µm), past the 20 µm of LU.a. `taps::row_count_problems` reports an odd count, and `taps::distance_problems` reports it together with the distances of a given core. A core of a single row fails both rules in the same way.
 
-The gap between two interior taps of a row is 54.72 µm. It must hold the widest cell (`gap_cell`), knv_regtmr_1, which comes out 44 µm to 51 µm wide. A row holds that cell floor(gap / width) times in each gap, summed over its gaps, and `taps::row_places` counts it. The 235-site core above holds a 51 µm register twice in each even row and once in each odd row. The register carries two knv_tap_1 subcells of its own, at a quarter and three quarters of its width, so it is clean wherever it stands.
+The gap between two interior taps of a row is 54.72 µm. It must hold the widest cell (`gap_cell`), knv_regtmr_1, which is 37.44 µm (78 sites) wide. A row holds that cell floor(gap / width) times in each gap, summed over its gaps, and `taps::row_places` counts it. The register carries two knv_tap_1 subcells of its own, with their centres at 9.12 µm and 28.32 µm, the whole sites nearest a quarter and three quarters of its width. Its farthest point from its own ties is 9.12 µm away (x = 18.72 µm), so it is clean wherever it stands, also beside another register. `gap_cell_problems` reads the register's LEF and layout and checks the fit, the pitch below and that distance.
 
 ## Bit-slice pitch
 
-Each bit column of the hand-tiled adder slice holds one register bit in its widest row, so the bit-slice pitch (`slice_pitch`) is the register's width rounded up to whole sites. It stays open, together with `gap_cell`, until the register is drawn.
+Each bit column of the hand-tiled adder slice holds one register bit in its widest row, so the bit-slice pitch (`slice_pitch`) is the register's width rounded up to whole sites, 37.44 µm.
 
 ## Nominal point for Verilog delays
 
