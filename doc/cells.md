@@ -166,6 +166,57 @@ Z is labelled on Metal2. The internal nodes run on Metal2 across most of the cel
 
 The Liberty, Verilog model and datasheet of the three cells are written as those of knv_th23_1, and the hold bench tries every hold state of each (4 for TH22 and TH22N with RST low, 14 for TH34W2).
 
+## knv_maj3_1
+
+The majority voter of knv_regtmr_1. It asserts Y once two of A, B and C are asserted and de-asserts it once two are de-asserted, so it holds no state. It is the static mirror gate `Z = !(AB + AC + BC)` with an output inverter, 12 transistors in 8 sites (3.84 µm).
+
+| Network | Transistors | Type | W (µm) | Conducts when |
+|---|---|---|---|---|
+| set | XS_A, XS_B1, XS_C1, XS_B2, XS_C2 | sg13_lv_nmos | 0.72 | two inputs are asserted (A·(B+C) + B·C) |
+| reset | XR_A, XR_B1, XR_C1, XR_B2, XR_C2 | sg13_lv_pmos | 1.19 | two inputs are de-asserted (!A·(!B+!C) + !B·!C) |
+| inverter | XI_N, XI_P | NMOS and PMOS | 0.90, 1.19 | Y = !Z |
+
+Every length is 0.13 µm. The networks are named as in knv_th23_1, but there are no hold networks. A voter is no threshold gate, and releasing on two de-asserted copies is its purpose, so the hysteresis invariant does not apply to it and the invariant checker's description of the cell says so. An upset of the voter itself lasts only as long as the strike.
+
+The cell has no Metal2 at all. Z is labelled on Metal1.
+
+| Pin | Intersection (x, y in µm) |
+|---|---|
+| A | 1.44, 1.68 |
+| B | 0.48, 1.68 |
+| C | 1.92, 2.10 (also 1.44, 2.10 and 2.40, 2.10) |
+| Y | 3.36, 0.84 to 2.94 (every pin track) |
+
+## knv_regtmr_1
+
+The triple-redundant dual-rail register bit. Each rail is held by three knv_th22n_1 copies (Q0a, Q0b and Q0c take D0 and KI, Q1a, Q1b and Q1c take D1 and KI, all six take RST), a knv_maj3_1 voter joins each rail's copies into Q0 and Q1, and KO = !(Q0 + Q1) is a NOR drawn in the top cell. The bit is 112 transistors in 78 sites (37.44 µm, 141.52 µm²).
+
+| Port | Direction | Meaning |
+|---|---|---|
+| D0, D1 | input | data rails from the stage before, never both high |
+| KI | input | request from the stage after, high for DATA |
+| RST | input | reset to NULL, active high |
+| Q0, Q1 | output | voted data rails |
+| KO | output | completion, high while Q is NULL |
+
+A copy that is wrong for a whole DATA/NULL cycle is outvoted by the other two, and it is scrubbed when its inputs pass the opposite wavefront. The forced-copy bench `bench/tmr.sp` holds each copy wrong in each of the three ways for each DATA value. Input A of each voter takes copy a, B copy b and C copy c. The environment must hold D0 and D1 NULL while RST is high, as the datasheet of knv_th22n_1 requires of its data inputs.
+
+The subcells stand in one row, in the order Q0a, Q0b, a tap, Q0c, the rail-0 voter, the NOR, then the mirror image of the left half. The taps' centres are at 9.12 µm and 28.32 µm, so every active is at most 9.12 µm from the register's own ties and the bit needs no tap of the block. The NOR's devices are XK_N0 and XK_N1 (sg13_lv_nmos, 0.74 µm) and XK_P0 and XK_P1 (sg13_lv_pmos, 1.12 µm in series).
+
+The wiring runs on Metal3 along the horizontal tracks, with Via1 and Via2 stacks on the subcells' pin intersections and short Metal2 pads only under the stacks.
+
+| Net | Metal3 track (y in µm) |
+|---|---|
+| KI | 1.26, the whole width |
+| RST | 1.68, the whole width |
+| D0, D1 | 2.10, one on each half |
+| Q0, Q1 to the NOR | 2.10, in the middle |
+| Q0a, Q1a | 2.94 |
+| Q0b, Q1b | 2.52 |
+| Q0c, Q1c | 3.36 |
+
+The six copy outputs are labelled on their Metal3 in the top cell, so that a bench reaches them as `xdut.Q0a` in the extracted netlist also under a layout fault. The LEF writes the pins' Metal3 as OBS (see `doc/template.md`, Pins), so the router reaches each pin on Metal1 with a Via1, as on the gates.
+
 ## knv_tap_1
 
 Two sites wide. An N+ diffusion under VDD ties the NWell, and a P+ diffusion under VSS ties the substrate, each with two contacts. Both diffusions run the full width of the cell, so neighbouring taps merge into one.
