@@ -98,7 +98,7 @@ TH22N is TH22 with an active-high reset to NULL. It is planned as the rail gate 
 
 RST pulls Y low through XI_NR within one gate delay. With Y low, hold1 is off and hold0 is on, so Z follows the inputs as in a TH22 that holds Y low (Z is low only while A and B are both asserted), and exactly one network still drives Z in every reachable state. When RST falls, Y takes the value that TH22 gives from Y low, which is A·B, so the release needs no NULL on the inputs.
 
-One order matters, and the datasheet gives it as a condition of use. If B was asserted during the reset and falls at about the time RST is released while A stays asserted, Y ends high when RST falls first (hysteresis then keeps it) and low when B falls first. The window in which the outcome is open grows with the load on Y, because Y drives the hold devices. A recovery or removal table has no load index, so the Liberty carries no constraint for it. knv_regtmr_1, when it is drawn, must hold the data inputs of its copies NULL while RST is high, so that the case cannot arise there.
+One order matters, and the datasheet gives it as a condition of use. If B was asserted during the reset and falls at about the time RST is released while A stays asserted, Y ends high when RST falls first (hysteresis then keeps it) and low when B falls first. The window in which the outcome is open grows with the load on Y, because Y drives the hold devices. A recovery or removal table has no load index, so the Liberty carries no constraint for it. The environment of knv_regtmr_1 must hold D0 and D1, the data inputs of its copies, NULL while RST is high, so that the case cannot arise there.
 
 The columns read RST and Z (the NOR), then B A Y A B. The NMOS strip runs without a break and the PMOS strip breaks once, between the NOR and the TH22 part. The poly of the Z column steps sideways by 0.15 µm between the two strips, which closes the PMOS strip to exactly nine sites. A and B run as nested Metal1 strips, and Z and the feedback from Y to the hold gates run on Metal2.
 
@@ -109,7 +109,7 @@ The columns read RST and Z (the NOR), then B A Y A B. The NMOS strip runs withou
 | RST | 0.48, 1.68 |
 | Y | 0.96, 2.94 and 2.88, 2.10, on Y's own Metal2 |
 
-knv_regtmr_1 is to place six copies as subcells, so these pins are where its own wiring will reach the cell.
+knv_regtmr_1 places six copies as subcells and reaches these pins with Via1 and Via2 stacks from its Metal3.
 
 ## knv_th34w2_1
 
