@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Characteriser of the threshold gates: delay, transition, energy, input capacitance and leakage in ngspice
+# Characteriser of the cells of the reference model: delay, transition, energy, input capacitance and leakage in ngspice
 
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -48,6 +48,13 @@ namespace eval char {
     variable transition_floor 10e-12
     variable transition_per_farad 2e3
     variable transition_per_ramp 0.01
+
+    # A composite cell's outputs come from gates behind its inputs, so their
+    # transition does not follow the input ramp. knv_regtmr_1's KO rises
+    # through the two series PMOS devices of its NOR, and at the slow corner
+    # with 300 fF it is still more than 1% short of VDD 9 ns after the edge,
+    # so the window grows twice as fast with the load.
+    variable composite_sizing {transition_per_ramp 0 window_per_farad 6e4}
 
     # Windows of the sweep, from the corner points of the same side state
     variable delay_margin 1.5
@@ -99,15 +106,20 @@ proc char::cells {} {
     return $cells
 }
 
-proc char::arc_name {arc} {
-    return [dict get $arc pin]_[dict get $arc output_edge]
+# PIN_EDGE of an output edge, or PIN_OUTPUT_EDGE for a cell of several
+# outputs
+proc char::arc_name {cell arc} {
+    if {[llength [ncl::outputs $cell]] == 1} {
+        return [dict get $arc pin]_[dict get $arc output_edge]
+    }
+    return [dict get $arc pin]_[dict get $arc related_output]_[dict get $arc output_edge]
 }
 
 # Arcs of a cell by name
 proc char::arcs {cell} {
     set arcs [dict create]
     foreach arc [ncl::arcs $cell] {
-        set name [arc_name $arc]
+        set name [arc_name $cell $arc]
         if {[dict exists $arcs $name]} {
             error "$cell has two arcs named $name"
         }
@@ -215,8 +227,44 @@ proc char::pulses {span step} {
     expr {max(1, int(ceil($span / (4 * $step) - 1e-9)))}
 }
 
-proc char::state_text {cell vector output} {
-    ncl::condition $cell $vector $output
+proc char::state_text {cell vector state} {
+    ncl::condition $cell $vector $state
+}
+
+# A name for each output of the cell: the name alone for a cell of one
+# output, the name and the output's net for a cell of several
+proc char::output_names {cell name} {
+    set outputs [ncl::outputs $cell]
+    if {[llength $outputs] == 1} {
+        return [dict create [lindex $outputs 0] $name]
+    }
+    set names [dict create]
+    foreach output $outputs {
+        dict set names $output ${name}_[net $output]
+    }
+    return $names
+}
+
+proc char::output_text {cell output} {
+    expr {[llength [ncl::outputs $cell]] == 1 ? "the output" : "output $output"}
+}
+
+# Levels of every output in a stable state: a dict of measure name to the
+# output's text and value, and the measures
+proc char::output_levels {cell vector state time} {
+    set levels [dict create]
+    set measures [dict create]
+    dict for {output name} [output_names $cell level] {
+        set value [lindex [ncl::values $cell $vector $state] [lsearch -exact [ncl::outputs $cell] $output]]
+        dict set levels $name [list [output_text $cell $output] $value]
+        dict set measures $name "find v([net $output]) at=[number $time]"
+    }
+    list $levels $measures
+}
+
+# Outputs other than the measured one
+proc char::other_outputs {cell measured} {
+    lsearch -all -inline -not -exact [ncl::outputs $cell] $measured
 }
 
 # Plans
@@ -252,6 +300,7 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
     variable transition_floor
     variable transition_per_farad
     variable transition_per_ramp
+    variable composite_sizing
     variable delay_margin
     variable transition_margin
     variable window_floor
@@ -260,8 +309,8 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
     set capacitance [expr {$load * 1e-12}]
     set ramp [ramp $slew]
     set vector [dict get $side vector]
-    set output [dict get $side output]
-    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $output]]
+    set state [dict get $side output]
+    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $state]]
     set pin [dict get $arc pin]
     set waves [with_edge $cell $stimulus $pin $ramp $vdd]
     set edge [dict get $stimulus time]
@@ -271,14 +320,21 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
         set window [expr {$ramp + $delay_margin * max([dict get $estimate delay], 0.0)
                           + $transition_margin * $transition + $window_floor}]
     } else {
-        set transition [expr {$transition_floor + $transition_per_farad * $capacitance
-                              + $transition_per_ramp * $ramp}]
-        set window [expr {$ramp + $window_base + $window_per_farad * $capacitance}]
+        set sizing [dict create window_base $window_base window_per_farad $window_per_farad \
+            transition_floor $transition_floor transition_per_farad $transition_per_farad \
+            transition_per_ramp $transition_per_ramp]
+        if {[ncl::kind $cell] eq "composite"} {
+            set sizing [dict merge $sizing $composite_sizing]
+        }
+        set transition [expr {[dict get $sizing transition_floor] + [dict get $sizing transition_per_farad] * $capacitance
+                              + [dict get $sizing transition_per_ramp] * $ramp}]
+        set window [expr {$ramp + [dict get $sizing window_base] + [dict get $sizing window_per_farad] * $capacitance}]
     }
     set grid [grid $edge $ramp $window [expr {$ramp / $input_share}] [expr {$transition / $output_share}]]
     set end [expr {$edge + $window}]
 
-    set y v([net [ncl::output $cell]])
+    set measured [dict get $arc related_output]
+    set y v([net $measured])
     set in v([net $pin])
     set input_edge [dict get $arc input_edge]
     set output_edge [dict get $arc output_edge]
@@ -297,51 +353,70 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
         crossing "find $in at=[number [expr {$edge + $ramp / 2}]]" \
         start "find $y at=$td" \
         end "find $y at=$to"]
+
+    # Other outputs that rise take their load's charge from the supply too
+    set outputs [ncl::outputs $cell]
+    set before [ncl::values $cell $vector $state]
+    set after [ncl::values $cell [ncl::flip $vector [lsearch -exact [ncl::pins $cell] $pin]] $state]
+    set rising {}
+    foreach output [other_outputs $cell $measured] {
+        set index [lsearch -exact $outputs $output]
+        if {[lindex $after $index] > [lindex $before $index]} {
+            set name load_[net $output]
+            dict set measures $name "integ i(vload_[net $output]) from=$td to=$to"
+            lappend rising $name
+        }
+    }
+    set from [lindex $before [lsearch -exact $outputs $measured]]
     lassign [checks $cell $edge $grid] more prints pins
 
     dict create kind arc waves $waves load $capacitance grid $grid stop [expr {$end + [lindex [dict get $grid output] 1]}] \
         measures [dict merge $measures $more] prints $prints pins $pins vdd $vdd edge $edge end $end ramp $ramp \
-        output_edge $output_edge from $output vector $vector \
-        describe "slew $slew ns, load $load pF, state [state_text $cell $vector $output]"
+        output_edge $output_edge from $from vector $vector measured $measured rising $rising \
+        label [output_text $cell $measured] \
+        describe "slew $slew ns, load $load pF, state [state_text $cell $vector $state]"
 }
 
 # Supply current of a stable state at the end of its rest, read twice, an
 # interval apart, and the two must agree. The grid lies past the end, where
 # nothing moves. A longer rest, where given, replaces the last one.
-proc char::leakage_plan {cell corner vector output {longer ""}} {
+proc char::leakage_plan {cell corner vector state {longer ""}} {
     variable leakage_interval
     variable loads
 
     set vdd [dict get $corner vdd]
-    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $output] $longer]
+    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $state] $longer]
     set end [dict get $stimulus time]
-    set describe "leakage in state [state_text $cell $vector $output]"
+    set describe "leakage in state [state_text $cell $vector $state]"
     if {$longer ne ""} {
         append describe ", rest [format %g [expr {$longer * 1e6}]] us"
     }
     set grid [grid $end 1e-9 1e-9 1e-9 1e-9]
-    set measures [dict create \
+    lassign [output_levels $cell $vector $state $end] levels held
+    set measures [dict merge [dict create \
         early "find i(vdd) at=[number [expr {$end - $leakage_interval}]]" \
-        late "find i(vdd) at=[number $end]" \
-        level "find v([net [ncl::output $cell]]) at=[number $end]"]
+        late "find i(vdd) at=[number $end]"] $held]
     lassign [checks $cell $end $grid] more prints pins
     dict create kind leakage waves [dict get $stimulus waves] load [expr {[lindex $loads 0] * 1e-12}] \
         grid $grid stop [expr {$end + 2e-9}] measures [dict merge $measures $more] prints $prints pins $pins \
-        vdd $vdd output $output vector $vector describe $describe
+        vdd $vdd output $state vector $vector levels $levels measured [lindex [ncl::outputs $cell] 0] \
+        describe $describe
 }
 
-# A state in which the pin moves and the output stays: the pin low, both
-# states stable with the same output. The others low come first.
+# A state in which the pin moves and the outputs stay: the pin low, both
+# states stable with the same stored state. The others low come first.
 proc char::quiet_state {cell pin} {
     set index [lsearch -exact [ncl::pins $cell] $pin]
     set states [ncl::states $cell]
-    foreach state $states {
-        lassign $state vector output
+    foreach entry $states {
+        lassign $entry vector state
         if {[lindex $vector $index]} {
             continue
         }
-        if {[list [ncl::flip $vector $index] $output] in $states} {
-            return $state
+        set flipped [ncl::flip $vector $index]
+        if {[list $flipped $state] in $states
+                && [ncl::values $cell $flipped $state] eq [ncl::values $cell $vector $state]} {
+            return $entry
         }
     }
     error "$cell has no state in which $pin moves and the output stays"
@@ -356,28 +431,34 @@ proc char::capacitance_plan {cell corner pin edge} {
     variable capacitance_step
 
     set vdd [dict get $corner vdd]
-    lassign [quiet_state $cell $pin] vector output
+    lassign [quiet_state $cell $pin] vector state
     if {$edge eq "fall"} {
         set vector [ncl::flip $vector [lsearch -exact [ncl::pins $cell] $pin]]
     }
-    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $output]]
+    set stimulus [stimulus $cell $vdd [ncl::reach $cell $vector $state]]
     set ramp [ramp [lindex $slews 0]]
     set waves [with_edge $cell $stimulus $pin $ramp $vdd]
     set start [dict get $stimulus time]
     set window [expr {$ramp + $capacitance_window}]
     set end [expr {$start + $window}]
     set grid [grid $start $ramp $window [expr {$ramp / $input_share}] $capacitance_step]
-    set y v([net [ncl::output $cell]])
-    set measures [dict create \
-        charge "integ i(v[string tolower $pin]) from=[number $start] to=[number $end]" \
-        start "find $y at=[number $start]" \
-        end "find $y at=[number $end]" \
-        pin "find v([net $pin]) at=[number $end]"]
+    set measures [dict create charge "integ i(v[string tolower $pin]) from=[number $start] to=[number $end]"]
+    set levels [dict create]
+    set values [ncl::values $cell $vector $state]
+    foreach moment {start end} time [list $start $end] {
+        dict for {output name} [output_names $cell $moment] {
+            dict set measures $name "find v([net $output]) at=[number $time]"
+            dict set levels $name [list [output_text $cell $output] \
+                [lindex $values [lsearch -exact [ncl::outputs $cell] $output]] $moment]
+        }
+    }
+    dict set measures pin "find v([net $pin]) at=[number $end]"
     lassign [checks $cell $start $grid] more prints pins
     dict create kind capacitance waves $waves load [expr {[lindex $loads 0] * 1e-12}] grid $grid \
         stop [expr {$end + $capacitance_step}] measures [dict merge $measures $more] prints $prints pins $pins \
-        vdd $vdd output $output vector $vector pin $pin input_edge $edge \
-        describe "capacitance of $pin, $edge, state [state_text $cell $vector $output]"
+        vdd $vdd output $state vector $vector pin $pin input_edge $edge levels $levels \
+        measured [lindex [ncl::outputs $cell] 0] \
+        describe "capacitance of $pin, $edge, state [state_text $cell $vector $state]"
 }
 
 # Numbers for ngspice as plain decimals of 12 digits. ngspice 45 reads a
@@ -407,7 +488,7 @@ proc char::ports {netlist cell} {
         error "the netlist $netlist has no .subckt $cell"
     }
     set ports [regexp -all -inline {\S+} $ports]
-    set known [concat [ncl::pins $cell] [list [ncl::output $cell] VDD VSS]]
+    set known [concat [ncl::pins $cell] [ncl::outputs $cell] VDD VSS]
     foreach port $ports {
         if {[string toupper $port] ni [string toupper $known]} {
             error "port $port of $cell in $netlist is neither a pin of the model nor a supply"
@@ -431,12 +512,18 @@ proc char::net {port} {
 
 # One ngspice deck that runs the plans one after another in its .control
 # block. Sources and load are altered for each transient, so the models
-# are read once.
+# are read once. Every plan of a deck measures the same output, which takes
+# the plan's load; any other output keeps the smallest load of the grid.
 proc char::deck {title cell corner ports plans} {
     variable generator
     variable rest_step
+    variable loads
     set pins [ncl::pins $cell]
-    set y [net [ncl::output $cell]]
+    set measured [lsort -unique [lmap {id plan} $plans {dict get $plan measured}]]
+    if {[llength $measured] != 1} {
+        error "the plans of one deck measure the outputs [join $measured {, }], not one"
+    }
+    set y [net $measured]
     set lines [list "* $title, written by $generator" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".temp [dict get $corner temp]" \
@@ -451,12 +538,19 @@ proc char::deck {title cell corner ports plans} {
     lappend lines "XDUT [join [lmap port $ports {net $port}]] $cell" \
         "" "* Load, its current read through VLOAD" \
         "VLOAD $y load 0" \
-        "CL load 0 1e-15" \
+        "CL load 0 1e-15"
+    set saved [list v($y) i(vdd) i(vload)]
+    foreach output [other_outputs $cell $measured] {
+        set node [net $output]
+        lappend lines "VLOAD_[string toupper $node] $node load_$node 0" \
+            "CL_[string toupper $node] load_$node 0 [number [expr {[lindex $loads 0] * 1e-12}]]"
+        lappend saved v($node) i(vload_$node)
+    }
+    lappend lines \
         "" "* Breakpoints that bound the time step at the edge" \
         "VGRIDINPUT gridinput 0 PULSE(0 0 0 1 1 1 4 1)" \
         "VGRIDOUTPUT gridoutput 0 PULSE(0 0 0 1 1 1 4 1)" \
         "" ".control" "set noinit" "set numdgt=12"
-    set saved [list v($y) i(vdd) i(vload)]
     foreach pin $pins {
         lappend saved v([net $pin]) i(v[string tolower $pin])
     }
@@ -683,6 +777,8 @@ proc char::check_setup {plan values} {
 # charge is C_load * VDD once the output has settled, but we take it as
 # measured through VLOAD. At 300 fF the internal energy is about 1.5% of the
 # supply's, and both integrals then carry the same error of the time steps.
+# Any other output that rises in the window charges its own load from VDD,
+# and that charge is left out too.
 proc char::arc_figures {plan values} {
     variable load_agreement
     variable edge_agreement
@@ -696,11 +792,12 @@ proc char::arc_figures {plan values} {
     set start [dict get $values start]
     set end [dict get $values end]
     set problems [check_setup $plan $values]
+    set text [dict get $plan label]
     if {![at_rail $start $start_rail $vdd]} {
-        lappend problems "the output is $start V at the input edge, not settled at $start_rail V"
+        lappend problems "$text is $start V at the input edge, not settled at $start_rail V"
     }
     if {![at_rail $end $end_rail $vdd]} {
-        lappend problems "the output is $end V at the end of the window\
+        lappend problems "$text is $end V at the end of the window\
             ([format %.6g [expr {[dict get $plan end] * 1e9}]] ns), short of $end_rail V"
     }
     set crossing [dict get $values crossing]
@@ -726,6 +823,9 @@ proc char::arc_figures {plan values} {
     set energy [expr {-$vdd * ([dict get $values charge] - [dict get $values current] * $window)}]
     if {[dict get $plan output_edge] eq "rise"} {
         set energy [expr {$energy - $vdd * $load}]
+    }
+    foreach name [dict get $plan rising] {
+        set energy [expr {$energy - $vdd * [dict get $values $name]}]
     }
     dict create delay [expr {[dict get $values delay] * 1e9}] \
         transition [expr {$transition * 1e9}] energy [expr {$energy * 1e12}]
@@ -756,10 +856,13 @@ proc char::leakage_figure {plan values} {
     variable leakage_agreement
     set vdd [dict get $plan vdd]
     set problems [check_setup $plan $values]
-    set rail [level [dict get $plan output] $vdd]
-    set level [dict get $values level]
-    if {![at_rail $level $rail $vdd]} {
-        lappend problems "the output is $level V, not settled at $rail V"
+    dict for {name expected} [dict get $plan levels] {
+        lassign $expected text value
+        set rail [level $value $vdd]
+        set level [dict get $values $name]
+        if {![at_rail $level $rail $vdd]} {
+            lappend problems "$text is $level V, not settled at $rail V"
+        }
     }
     set early [expr {-[dict get $values early]}]
     set late [expr {-[dict get $values late]}]
@@ -780,11 +883,12 @@ proc char::leakage_figure {plan values} {
 proc char::capacitance_figure {plan values} {
     set vdd [dict get $plan vdd]
     set problems [check_setup $plan $values]
-    set rail [level [dict get $plan output] $vdd]
-    foreach name {start end} {
+    dict for {name expected} [dict get $plan levels] {
+        lassign $expected text level moment
+        set rail [level $level $vdd]
         set value [dict get $values $name]
         if {![at_rail $value $rail $vdd]} {
-            lappend problems "the output is $value V at the $name, not held at $rail V"
+            lappend problems "$text is $value V at the $moment, not held at $rail V"
         }
     }
     set rise [expr {[dict get $plan input_edge] eq "rise"}]
@@ -898,12 +1002,14 @@ proc char::estimate {figures side row column} {
 # Result files
 
 # A result is one Tcl dict after the generator's line. An arc's holds cell,
-# corner, pin, input_edge, output_edge, sense, slews (ns), loads (pF),
-# delay, transition (ns) and energy (pJ) as rows of slews by columns of
-# loads, sides (the side states simulated), swept (those swept over the
-# grid) and transients. The static one holds cell, corner, capacitance
-# (each pin's rise and fall in pF), leakage (a list of when and power_pw)
-# and transients. It is written under a temporary name and renamed.
+# corner, pin, input_edge, output_edge, related_output, sense, slews (ns),
+# loads (pF), delay, transition (ns) and energy (pJ) as rows of slews by
+# columns of loads, sides (the side states simulated), swept (those swept
+# over the grid) and transients. A result of a cell of one output that was
+# written before related_output existed may lack it. The static one holds
+# cell, corner, capacitance (each pin's rise and fall in pF), leakage (a
+# list of when and power_pw) and transients. It is written under a
+# temporary name and renamed.
 proc char::write_result {path result} {
     set lines {}
     dict for {key value} $result {
@@ -926,6 +1032,10 @@ proc char::read_result {path} {
         set keys {cell corner capacitance leakage transients}
     } else {
         set keys {cell corner pin input_edge output_edge sense slews loads delay transition energy sides swept transients}
+        if {[dict exists $result cell] && [dict get $result cell] in [ncl::cells]
+                && [llength [ncl::outputs [dict get $result cell]]] > 1} {
+            lappend keys related_output
+        }
     }
     parse_dict $path $result $keys
 }
@@ -1094,7 +1204,7 @@ proc char::run_arc {cell corner arc_name} {
     set tables [tables $swept $figures]
     set result [dict create cell $cell corner $name pin [dict get $arc pin] \
         input_edge [dict get $arc input_edge] output_edge [dict get $arc output_edge] \
-        sense [dict get $arc sense] slews $slews loads $loads]
+        related_output [dict get $arc related_output] sense [dict get $arc sense] slews $slews loads $loads]
     foreach table {delay transition energy} {
         dict set result $table [format_table [dict get $tables $table]]
     }

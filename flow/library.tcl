@@ -32,7 +32,8 @@ proc library::strings {path number value} {
 
 # Cells in the order of [library] cells, each a dict of name, ports (signal
 # pins in the configuration's order, supplies left out) and kind: gate for a
-# cell of the reference model, tap for the library's tap, filler for the rest
+# cell of the reference model, whose ports are its inputs and then its
+# outputs, tap for the library's tap, filler for the rest
 proc library::cells {path} {
     variable supplies
     if {![file isfile $path]} {
@@ -102,7 +103,7 @@ proc library::cells {path} {
             }
         }
         if {$name in [ncl::cells]} {
-            set expected [concat [ncl::pins $name] [list [ncl::output $name]]]
+            set expected [concat [ncl::pins $name] [ncl::outputs $name]]
             if {$signals ne $expected} {
                 error "$path gives $name the signal ports $signals, and the model $expected"
             }

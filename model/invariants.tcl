@@ -30,6 +30,11 @@
 
 namespace eval invariants {
     variable invariants {hysteresis completeness exclusion}
+
+    # Why hysteresis does not apply to a voter of the library
+    variable voter_reasons {
+        knv_maj3_1 {releasing on two de-asserted inputs is its purpose, because a voter that sets on two asserted copies and releases on two de-asserted copies never lets one wrong copy move Q}
+    }
     variable items {hysteresis gates completeness groups exclusion pairs}
     variable units {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15}
 }
@@ -723,11 +728,19 @@ proc invariants::check {path description} {
     return $result
 }
 
-# Description of one gate's walk, from the model
+# Description of one cell's walk, from the model
 proc invariants::gate_description {cell {end ""}} {
+    variable voter_reasons
     set model [ncl::cell $cell]
+    if {[dict get $model kind] eq "composite"} {
+        return [composite_description $cell $end]
+    }
     if {[dict get $model kind] eq "majority"} {
-        set hysteresis [dict create reason "a majority voter releases on two de-asserted inputs by design"]
+        set reason "a majority voter releases on two de-asserted inputs by design"
+        if {[dict exists $voter_reasons $cell]} {
+            set reason [dict get $voter_reasons $cell]
+        }
+        set hysteresis [dict create reason $reason]
     } else {
         set gate [dict create output [ncl::output $cell] inputs [dict get $model inputs]]
         if {[dict get $model reset] ne ""} {
@@ -737,6 +750,80 @@ proc invariants::gate_description {cell {end ""}} {
     }
     set single [dict create reason "a single gate has no rail pairs"]
     set description [dict create hysteresis $hysteresis completeness $single exclusion $single]
+    if {$end ne ""} {
+        dict set description end $end
+    }
+    return $description
+}
+
+# Description of a composite cell at its ports. Each stored node whose
+# copies are threshold gates keeps their hysteresis over the copies' inputs.
+# Each legal pair of inputs is a dual-rail input, and the nodes that its two
+# rails set form the dual-rail output that completeness judges against it.
+proc invariants::composite_description {cell {end ""}} {
+    set model [ncl::cell $cell]
+    set reset [dict get $model reset]
+    set gates {}
+    set rails [dict create]
+    foreach node [ncl::nodes $cell] {
+        set copies {}
+        dict for {net held} [dict get $model holds] {
+            if {$held eq $node} {
+                lappend copies $net
+            }
+        }
+        set inputs ""
+        foreach gate [dict get $model gates] {
+            if {[dict get $gate net] ni $copies} {
+                continue
+            }
+            set type [dict get $gate type]
+            set reads [dict get $gate reads]
+            set count [llength [ncl::data_pins $type]]
+            set data [lrange $reads 0 $count-1]
+            set resets [lrange $reads $count end]
+            if {[ncl::kind $type] ne "threshold" || ($inputs ne "" && $data ne $inputs)
+                    || ([llength $resets] && $resets ne [list $reset])} {
+                error "$cell: the copies of $node are no threshold gates on the same inputs and the cell's reset"
+            }
+            set inputs $data
+        }
+        set entry [dict create output $node inputs $inputs]
+        if {$reset ne ""} {
+            dict set entry reset $reset
+        }
+        lappend gates $entry
+        foreach input $inputs {
+            dict lappend rails $input $node
+        }
+    }
+    set hysteresis [dict create gates $gates]
+
+    set inputs {}
+    set outputs {}
+    foreach pair [dict get $model legal] {
+        set nodes {}
+        foreach rail $pair {
+            if {![dict exists $rails $rail] || [llength [dict get $rails $rail]] != 1} {
+                error "$cell: rail $rail of the pair [join $pair /] sets no single node"
+            }
+            lappend nodes [dict get $rails $rail]
+        }
+        lappend inputs $pair
+        lappend outputs $nodes
+    }
+    if {[llength $inputs]} {
+        set group [dict create inputs $inputs outputs $outputs]
+        if {$reset ne ""} {
+            dict set group reset $reset
+        }
+        set completeness [dict create groups [list $group]]
+        set exclusion [dict create pairs [concat $inputs $outputs]]
+    } else {
+        set completeness [dict create reason "the cell has no legal pair of inputs"]
+        set exclusion $completeness
+    }
+    set description [dict create hysteresis $hysteresis completeness $completeness exclusion $exclusion]
     if {$end ne ""} {
         dict set description end $end
     }

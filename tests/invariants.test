@@ -396,6 +396,170 @@ test invariants-model-2 {a majority voter's description says why hysteresis does
     dict unset ncl::cells test_voter
 } -result {hysteresis: does not apply: a majority voter releases on two de-asserted inputs by design}
 
+# The register bit at its ports. A trace is written from events {time
+# signal value} in ns, with every signal low and KO high at 0 ns.
+set invariants_register_signals {D0 D1 KI RST Q0 Q1 KO}
+
+proc invariants_register_vcd {events} {
+    set ids [dict create]
+    set lines [list {$timescale 100ps $end} {$scope module register $end}]
+    set index 0
+    foreach name $::invariants_register_signals {
+        set id [format %c [expr {33 + $index}]]
+        dict set ids $name $id
+        lappend lines "\$var wire 1 $id $name \$end"
+        incr index
+    }
+    lappend lines {$upscope $end} {$enddefinitions $end} #0 {$dumpvars}
+    foreach name $::invariants_register_signals {
+        lappend lines [expr {$name eq "KO" ? 1 : 0}][dict get $ids $name]
+    }
+    lappend lines {$end}
+    set time 0
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event at name value
+        set at [expr {round(10 * $at)}]
+        if {$at != $time} {
+            lappend lines #$at
+            set time $at
+        }
+        lappend lines $value[dict get $ids $name]
+    }
+    return "[join $lines \n]\n"
+}
+
+# A DATA0 and a DATA1 cycle after reset, with Q one ns behind its inputs
+set invariants_register_cycles {
+    {0 RST 1} {5 RST 0} {10 KI 1}
+    {20 D0 1} {21 Q0 1} {21 KO 0} {30 KI 0} {40 D0 0} {41 Q0 0} {41 KO 1} {50 KI 1}
+    {60 D1 1} {61 Q1 1} {61 KO 0} {70 KI 0} {80 D1 0} {81 Q1 0} {81 KO 1} {90 KI 1}
+}
+
+# The cycles with the events of a signal at a time moved to another time
+proc invariants_register_moved {args} {
+    set events $::invariants_register_cycles
+    foreach {name from to} $args {
+        set index [lsearch -exact $events [list $from $name [lindex [lsearch -inline -index 1 \
+            [lsearch -all -inline -index 0 $events $from] $name] 2]]]
+        if {$index < 0} {
+            error "no event of $name at $from ns"
+        }
+        lset events $index 0 $to
+    }
+    return $events
+}
+
+proc invariants_register_check {events {description ""}} {
+    if {$description eq ""} {
+        set description [invariants::gate_description knv_regtmr_1]
+    }
+    set folder [invariants_folder]
+    try {
+        set path [file join $folder register.vcd]
+        invariants_save $path [invariants_register_vcd $events]
+        set result [invariants::lines [invariants::check $path $description]]
+    } finally {
+        file delete -force $folder
+    }
+    return $result
+}
+
+test invariants-register-description {the register's description from the model: two TH22N-like rails, D against Q} -body {
+    invariants::gate_description knv_regtmr_1 1e-7
+} -result {hysteresis {gates {{output Q0 inputs {D0 KI} reset RST} {output Q1 inputs {D1 KI} reset RST}}} completeness {groups {{inputs {{D0 D1}} outputs {{Q0 Q1}} reset RST}}} exclusion {pairs {{D0 D1} {Q0 Q1}}} end 1e-7}
+
+test invariants-register-unlike-copies {copies of a node on different inputs have no hysteresis of their own} -setup {
+    ncl::composite test_unlike -inputs {A B C} -outputs {Y} -gates {
+        Ya knv_th22_1 {A A B B} Yb knv_th22_1 {A A B B} Yc knv_th22_1 {A A B C} Y knv_maj3_1 {A Ya B Yb C Yc}
+    }
+} -body {
+    invariants::gate_description test_unlike
+} -cleanup {
+    dict unset ncl::cells test_unlike
+} -returnCodes error -result {test_unlike: the copies of Y are no threshold gates on the same inputs and the cell's reset}
+
+test invariants-register-no-pairs {a composite without a legal pair has no rail pairs to judge} -setup {
+    ncl::composite test_single -inputs {A B} -outputs {Y} -gates {Y knv_th22_1 {A A B B}}
+} -body {
+    invariants::gate_description test_single
+} -cleanup {
+    dict unset ncl::cells test_single
+} -result {hysteresis {gates {{output Y inputs {A B}}}} completeness {reason {the cell has no legal pair of inputs}} exclusion {reason {the cell has no legal pair of inputs}}}
+
+test invariants-register-voter {knv_maj3_1's description gives the voter's own reason} -body {
+    dict get [invariants::gate_description knv_maj3_1] hysteresis
+} -result {reason {releasing on two de-asserted inputs is its purpose, because a voter that sets on two asserted copies and releases on two de-asserted copies never lets one wrong copy move Q}}
+
+test invariants-register-cycles {a DATA0 and a DATA1 cycle keep every invariant} -body {
+    invariants_register_check $invariants_register_cycles
+} -result {{hysteresis: none} {completeness: none} {exclusion: none}}
+
+test invariants-register-hysteresis-equal {Q0 falls at the same time as D0, with KI already low} -body {
+    lindex [invariants_register_check [invariants_register_moved Q0 41 40 KO 41 40]] 0
+} -result {hysteresis: none}
+
+test invariants-register-hysteresis-early {Q0 falls a nanosecond before D0} -body {
+    lindex [invariants_register_check [invariants_register_moved Q0 41 39 KO 41 39]] 0
+} -result {hysteresis: violation at 39.0000 ns: Q0 falls while D0 is asserted and RST is de-asserted}
+
+test invariants-register-completeness-equal {Q1 leaves NULL at the same time as D1} -body {
+    lindex [invariants_register_check [invariants_register_moved Q1 61 60 KO 61 60]] 1
+} -result {completeness: none}
+
+test invariants-register-completeness-early {Q1 leaves NULL a nanosecond before D1} -body {
+    lindex [invariants_register_check [invariants_register_moved Q1 61 59 KO 61 59]] 1
+} -result {completeness: violation at 59.0000 ns: Q0/Q1 leaves NULL while D0/D1 is NULL}
+
+test invariants-register-exclusion-handover {Q1 rises at the same time as Q0 falls} -body {
+    lindex [invariants_register_check [invariants_register_moved Q0 41 61 KO 41 61]] 2
+} -result {exclusion: none}
+
+test invariants-register-exclusion-overlap {Q0 falls a nanosecond after Q1 rises} -body {
+    lindex [invariants_register_check [invariants_register_moved Q0 41 62 KO 41 62]] 2
+} -result {exclusion: violation at 61.0000 ns: Q0 and Q1 are both asserted}
+
+test invariants-register-reset {RST clears Q0 while D0 and KI are asserted, and Q0 sets again on its release} -body {
+    invariants_register_check [concat $invariants_register_cycles {{25 RST 1} {25.5 Q0 0} {25.5 KO 1} {27 RST 0} {27.5 Q0 1} {27.5 KO 0}}]
+} -result {{hysteresis: none} {completeness: none} {exclusion: none}}
+
+test invariants-register-garbled {a trace cut inside its last value change} -setup {
+    set folder [invariants_folder]
+    set path [file join $folder register.vcd]
+    invariants_save $path [string range [invariants_register_vcd $invariants_register_cycles] 0 end-2]
+} -body {
+    invariants::check $path [invariants::gate_description knv_regtmr_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {the VCD */register.vcd ends inside a line, so it is cut off}
+
+# Every walk of the model, one step every 10 ns with the outputs a
+# nanosecond behind. Walks that keep the handshake keep every invariant;
+# without the handshake a producer that presents DATA1 while Q0 is held
+# asserts both rails of Q.
+proc invariants_walk_events {walks} {
+    set events {}
+    set time 0
+    set outputs {Q0 Q1 KO}
+    foreach walk $walks {
+        foreach step $walk {
+            lassign $step vector expected
+            foreach pin {D0 D1 KI RST} value $vector {
+                lappend events [list $time $pin $value]
+            }
+            foreach output $outputs value $expected {
+                lappend events [list [expr {$time + 1}] $output $value]
+            }
+            incr time 10
+        }
+    }
+    return $events
+}
+
+test invariants-register-walks {the register's walks keep the invariants, and those without the handshake do not} -body {
+    list [invariants_register_check [invariants_walk_events [ncl::walks knv_regtmr_1]]] \
+        [lindex [invariants_register_check [invariants_walk_events [ncl::walks knv_regtmr_1 1]]] 2]
+} -result {{{hysteresis: none} {completeness: none} {exclusion: none}} {exclusion: violation at 361.0000 ns: Q0 and Q1 are both asserted}}
+
 # A second simulation: the ngspice transient of knv_th22_1. Y falls
 # through 0.6 V between the rows at 4.125 ns (0.711434393 V) and 4.135 ns
 # (0.535839810 V), at 4.131346 ns by hand, and B falls at 4.010 ns. With
@@ -429,10 +593,10 @@ test invariants-ngspice-2 {the same transient with Y 0.5 ns earlier} -setup {
 # so the VCD must reach 1 + 10 ns times the count of steps.
 proc invariants_bench {cell walks vcd} {
     set pins [ncl::pins $cell]
-    set output [ncl::output $cell]
-    set connections [lmap pin [concat $pins [list $output]] {string cat . $pin ( $pin )}]
+    set outputs [ncl::outputs $cell]
+    set connections [lmap pin [concat $pins $outputs] {string cat . $pin ( $pin )}]
     set lines [list "`timescale 1ns/1ps" "module walks;" \
-        "    reg [join $pins {, }];" "    wire $output;" \
+        "    reg [join $pins {, }];" "    wire [join $outputs {, }];" \
         "    $cell dut ([join $connections {, }]);" "    initial begin" \
         "        \$dumpfile(\"$vcd\");" "        \$dumpvars(1, walks);" "        #1;"]
     foreach step [concat {*}$walks] {
