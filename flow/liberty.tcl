@@ -87,14 +87,24 @@ proc liberty::check_field {result key expected path} {
 proc liberty::collect {folder cell corner} {
     variable arc_keys
     variable static_keys
+    set keys $arc_keys
+    if {[llength [ncl::outputs $cell]] > 1} {
+        lappend keys related_output
+    }
     set arcs {}
     dict for {name arc} [char::arcs $cell] {
         set path [file join $folder $cell $corner $name result.tcl]
-        set result [read_result $path $arc_keys]
+        set result [read_result $path $keys]
         check_field $result cell $cell $path
         check_field $result corner $corner $path
         foreach key {pin input_edge output_edge sense} {
             check_field $result $key [dict get $arc $key] $path
+        }
+
+        # The gates' results may predate related_output, and with one
+        # output there is nothing to confuse
+        if {[dict exists $result related_output]} {
+            check_field $result related_output [dict get $arc related_output] $path
         }
         check_grid $result $path
         foreach key {delay transition energy} positive {0 1 0} {
@@ -149,14 +159,17 @@ proc liberty::collect {folder cell corner} {
         }
         dict set leakage $when $value
     }
+    # A cell without state leaks by its inputs alone, so its conditions
+    # leave the output out
     set states {}
     foreach state [ncl::states $cell] {
-        lassign $state vector output
-        set when [ncl::condition $cell $vector $output]
+        lassign $state vector nodes
+        set when [ncl::condition $cell $vector $nodes]
         if {![dict exists $leakage $when]} {
             error "$path has no leakage for the stable state $when"
         }
-        lappend states $when [dict get $leakage $when]
+        set written [expr {[ncl::has_state $cell] ? $when : [ncl::condition $cell $vector]}]
+        lappend states $written [dict get $leakage $when]
         dict unset leakage $when
     }
     if {[dict size $leakage]} {
@@ -277,8 +290,208 @@ proc liberty::statetable_rows {cell} {
     return $rows
 }
 
-proc liberty::gate_lines {cell size results} {
+# Statetable nodes: IQ for one node, and I before each node's name for several
+proc liberty::node_names {cell} {
     variable node
+    set nodes [ncl::nodes $cell]
+    if {[llength $nodes] == 1} {
+        return [list $node]
+    }
+    lmap name $nodes {string cat I $name}
+}
+
+# Every list of count values 0 and 1, in counting order
+proc liberty::combinations {count} {
+    set lists {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend values [expr {($code >> $bit) & 1}]
+        }
+        lappend lists $values
+    }
+    return $lists
+}
+
+proc liberty::levels {values} {
+    join [lmap value $values {lindex {L H} $value}]
+}
+
+# Statetable rows of a cell with several nodes. A pin that sets every node
+# to one level whatever the rest holds takes one row with every other input
+# and node as -, and the rows below have it low. Every other legal vector
+# gets its rows with the nodes split only where a next value depends on
+# them, so each legal vector matches exactly one row from every node level.
+# A vector that asserts both inputs of a legal pair matches no row, because
+# the model gives it no next state; OpenSTA and Yosys read the table without
+# a warning either way.
+proc liberty::node_rows {cell} {
+    set pins [ncl::pins $cell]
+    set states [combinations [llength [ncl::nodes $cell]]]
+    set vectors [ncl::vectors $cell]
+
+    set forcing ""
+    for {set index 0} {$index < [llength $pins]} {incr index} {
+        set levels {}
+        foreach vector $vectors {
+            if {[lindex $vector $index]} {
+                foreach state $states {
+                    lappend levels [ncl::next $cell $vector $state]
+                }
+            }
+        }
+        if {[llength [lsort -unique $levels]] == 1} {
+            set forcing $index
+            set forced [lindex $levels 0]
+        }
+    }
+
+    set rows {}
+    if {$forcing ne ""} {
+        set inputs [lreplace [lrepeat [llength $pins] -] $forcing $forcing H]
+        lappend rows "[join $inputs] : [join [lrepeat [llength [ncl::nodes $cell]] -]] : [levels $forced]"
+    }
+    foreach vector $vectors {
+        if {$forcing ne "" && [lindex $vector $forcing]} {
+            continue
+        }
+        foreach row [cube_rows $cell $vector [lrepeat [llength [ncl::nodes $cell]] -]] {
+            lassign $row cube next
+            lappend rows "[levels $vector] : [join $cube] : [levels $next]"
+        }
+    }
+    return $rows
+}
+
+# Rows {cube next} that cover a cube of node values (each L, H or -) for one
+# vector, split on the first free node on which a next value depends
+proc liberty::cube_rows {cell vector cube} {
+    set states {}
+    foreach state [combinations [llength $cube]] {
+        set inside 1
+        foreach symbol $cube value $state {
+            if {$symbol ne "-" && $symbol ne [lindex {L H} $value]} {
+                set inside 0
+            }
+        }
+        if {$inside} {
+            lappend states $state
+        }
+    }
+    set nexts [lsort -unique [lmap state $states {ncl::next $cell $vector $state}]]
+    if {[llength $nexts] == 1} {
+        return [list [list $cube [lindex $nexts 0]]]
+    }
+    for {set index 0} {$index < [llength $cube]} {incr index} {
+        if {[lindex $cube $index] ne "-"} {
+            continue
+        }
+        foreach state $states {
+            set other [lreplace $state $index $index [expr {1 - [lindex $state $index]}]]
+            if {[ncl::next $cell $vector $state] ne [ncl::next $cell $vector $other]} {
+                return [concat [cube_rows $cell $vector [lreplace $cube $index $index L]] \
+                    [cube_rows $cell $vector [lreplace $cube $index $index H]]]
+            }
+        }
+    }
+    error "the model of $cell gives several next states for $vector that no node explains"
+}
+
+# Function of each output over the statetable's nodes, from the stable
+# states: the node that the output follows, or else the sum of the node
+# levels that assert it
+proc liberty::state_functions {cell} {
+    set names [node_names $cell]
+    set outputs [ncl::outputs $cell]
+    set seen [dict create]
+    foreach entry [ncl::states $cell] {
+        lassign $entry vector state
+        foreach output $outputs value [ncl::values $cell $vector $state] {
+            if {[dict exists $seen $output $state] && [dict get $seen $output $state] != $value} {
+                error "the model's $output of $cell is no function of the nodes [join [ncl::nodes $cell]]"
+            }
+            dict set seen $output $state $value
+        }
+    }
+    set functions [dict create]
+    foreach output $outputs {
+        set levels [dict get $seen $output]
+        set function ""
+        for {set index 0} {$index < [llength $names]} {incr index} {
+            set follows 1
+            dict for {state value} $levels {
+                if {[lindex $state $index] != $value} {
+                    set follows 0
+                }
+            }
+            if {$follows} {
+                set function [lindex $names $index]
+                break
+            }
+        }
+        if {$function eq ""} {
+            set terms {}
+            foreach state [lsort [dict keys $levels]] {
+                if {[dict get $levels $state]} {
+                    lappend terms [join [lmap name $names value $state {
+                        expr {$value ? $name : "!$name"}
+                    }] &]
+                }
+            }
+            if {![llength $terms]} {
+                error "the model's $output of $cell is never asserted"
+            }
+            set function [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms )|(])"}]
+        }
+        dict set functions $output $function
+    }
+    return $functions
+}
+
+# Function of an output of a cell without state: the sum of the smallest
+# sets of asserted inputs that assert it, those with the first inputs first.
+# NCL gates are monotone, and a model that is not fails here.
+proc liberty::function_text {cell output} {
+    set index [lsearch -exact [ncl::outputs $cell] $output]
+    set pins [ncl::pins $cell]
+    set stored [lrepeat [llength [ncl::nodes $cell]] 0]
+    set asserted [dict create]
+    foreach vector [ncl::vectors $cell] {
+        dict set asserted $vector [lindex [ncl::values $cell $vector $stored] $index]
+    }
+    set terms {}
+    dict for {vector value} $asserted {
+        set smallest $value
+        for {set bit 0} {$bit < [llength $pins]} {incr bit} {
+            set other [lreplace $vector $bit $bit [expr {1 - [lindex $vector $bit]}]]
+            if {![dict exists $asserted $other]} {
+                continue
+            }
+            if {[lindex $vector $bit] == 0 && $value && ![dict get $asserted $other]} {
+                error "the model's $output of $cell falls when [lindex $pins $bit] rises from $vector"
+            }
+            if {[lindex $vector $bit] == 1 && [dict get $asserted $other]} {
+                set smallest 0
+            }
+        }
+        if {$smallest} {
+            set names {}
+            foreach pin $pins bit $vector {
+                if {$bit} {
+                    lappend names $pin
+                }
+            }
+            lappend terms [join $names &]
+        }
+    }
+    if {![llength $terms]} {
+        error "the model's $output of $cell is never asserted"
+    }
+    set terms [lreverse $terms]
+    expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms )|(])"}
+}
+
+proc liberty::gate_lines {cell size results} {
     namespace upvar ::char slews slews loads loads
     set lines {}
     set arcs [dict get $results arcs]
@@ -298,22 +511,40 @@ proc liberty::gate_lines {cell size results} {
         lappend lines "    \}"
     }
 
-    set rows [statetable_rows $cell]
-    lappend lines "    statetable (\"[join [ncl::pins $cell]]\", \"$node\") \{"
-    set first "      table : \""
-    set last [expr {[llength $rows] - 1}]
-    set index 0
-    foreach row $rows {
-        set prefix [expr {$index == 0 ? $first : [string repeat " " [string length $first]]}]
-        set suffix [expr {$index < $last ? " ,\\" : "\";"}]
-        lappend lines "$prefix$row$suffix"
-        incr index
+    # Function
+    set nodes [node_names $cell]
+    set functions [dict create]
+    if {[ncl::has_state $cell]} {
+        if {[llength $nodes] == 1} {
+            set rows [statetable_rows $cell]
+        } else {
+            set rows [node_rows $cell]
+        }
+        lappend lines "    statetable (\"[join [ncl::pins $cell]]\", \"[join $nodes]\") \{"
+        set first "      table : \""
+        set last [expr {[llength $rows] - 1}]
+        set index 0
+        foreach row $rows {
+            set prefix [expr {$index == 0 ? $first : [string repeat " " [string length $first]]}]
+            set suffix [expr {$index < $last ? " ,\\" : "\";"}]
+            lappend lines "$prefix$row$suffix"
+            incr index
+        }
+        lappend lines "    \}"
+        foreach node $nodes {
+            lappend lines "    pin ($node) \{"
+            lappend lines "      direction : internal;"
+            lappend lines "      internal_node : \"$node\";"
+            lappend lines "    \}"
+        }
+        dict for {output function} [state_functions $cell] {
+            dict set functions $output "state_function : \"$function\";"
+        }
+    } else {
+        foreach output [ncl::outputs $cell] {
+            dict set functions $output "function : \"[function_text $cell $output]\";"
+        }
     }
-    lappend lines "    \}"
-    lappend lines "    pin ($node) \{"
-    lappend lines "      direction : internal;"
-    lappend lines "      internal_node : \"$node\";"
-    lappend lines "    \}"
 
     foreach pin [ncl::pins $cell] {
         set rise [dict get $results capacitance $pin rise]
@@ -327,11 +558,31 @@ proc liberty::gate_lines {cell size results} {
         lappend lines "    \}"
     }
 
-    lappend lines "    pin ([ncl::output $cell]) \{"
+    foreach output [ncl::outputs $cell] {
+        lappend lines {*}[output_lines $cell $output [dict get $functions $output] $arcs]
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# Output pin with its timing and internal power, one group of each for every
+# input pin that moves it. Each arc's energy is the whole cell's for that
+# edge, so where one input edge moves two outputs (D0 rising moves Q0 and
+# KO) a power tool that sums the groups of every output counts it twice.
+proc liberty::output_lines {cell output function arcs} {
+    namespace upvar ::char loads loads
+    set lines {}
+    lappend lines "    pin ($output) \{"
     lappend lines "      direction : output;"
-    lappend lines "      state_function : \"$node\";"
+    lappend lines "      $function"
     lappend lines "      min_capacitance : [format_number [lindex $loads 0]];"
     lappend lines "      max_capacitance : [format_number [lindex $loads end]];"
+    set arcs [lmap arc $arcs {
+        if {[dict get $arc related_output] ne $output} {
+            continue
+        }
+        set arc
+    }]
     foreach pin [ncl::pins $cell] {
         set by_edge [dict create]
         set senses {}
@@ -376,7 +627,6 @@ proc liberty::gate_lines {cell size results} {
         }
     }
     lappend lines "    \}"
-    lappend lines "  \}"
     return $lines
 }
 

@@ -337,26 +337,114 @@ proc libreader::statetable {cell} {
     dict create inputs $inputs nodes $nodes rows $rows
 }
 
-# Next value of a one-node statetable for an input vector and a stored value,
-# both of 0 and 1. Exactly one row must match.
+# Next values of a statetable's nodes for an input vector and the stored
+# values, all of 0 and 1, as a list in the order of the nodes (for one node
+# the value alone). Exactly one row must match.
 proc libreader::next {statetable vector stored} {
     set matches {}
     foreach row [dict get $statetable rows] {
         lassign $row inputs current next
         set pattern [concat $inputs $current]
         set match 1
-        foreach symbol $pattern value [concat $vector [list $stored]] {
+        foreach symbol $pattern value [concat $vector $stored] {
             if {$symbol ne "-" && $symbol ne [lindex {L H} $value]} {
                 set match 0
                 break
             }
         }
         if {$match} {
-            lappend matches [expr {$next eq "H"}]
+            lappend matches [lmap symbol $next {expr {$symbol eq "H"}}]
         }
     }
     if {[llength $matches] != 1} {
-        error "[llength $matches] statetable rows match inputs $vector with the node at $stored"
+        set nodes [expr {[llength $stored] == 1 ? "the node at $stored" : "the nodes at $stored"}]
+        error "[llength $matches] statetable rows match inputs $vector with $nodes"
     }
     lindex $matches 0
+}
+
+# Value, 0 or 1, of a function such as "(A&B)|!(C+D')" with the pins' values
+# given as a dict. It reads ! and ' for not, & * and a blank for and, | and +
+# for or, ^ for exclusive or, parentheses and the constants 0 and 1.
+proc libreader::evaluate {text values} {
+    variable source $text
+    variable expression [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]|\S} $text]
+    variable place 0
+    variable pins $values
+    set value [either]
+    if {$place < [llength $expression]} {
+        error "the function '$text' has '[lindex $expression $place]' where it should end"
+    }
+    return $value
+}
+
+proc libreader::either {} {
+    variable expression
+    variable place
+    set value [exclusive]
+    while {[lindex $expression $place] in {| +}} {
+        incr place
+        set value [expr {[exclusive] | $value}]
+    }
+    return $value
+}
+
+proc libreader::exclusive {} {
+    variable expression
+    variable place
+    set value [both]
+    while {[lindex $expression $place] eq "^"} {
+        incr place
+        set value [expr {[both] ^ $value}]
+    }
+    return $value
+}
+
+# A blank between two operands is an and, so any operand that follows
+# directly counts as one
+proc libreader::both {} {
+    variable expression
+    variable place
+    set value [operand]
+    while {$place < [llength $expression] && [lindex $expression $place] ni {| + ^ )}} {
+        if {[lindex $expression $place] in {& *}} {
+            incr place
+        }
+        set value [expr {[operand] & $value}]
+    }
+    return $value
+}
+
+proc libreader::operand {} {
+    variable expression
+    variable place
+    variable pins
+    variable source
+    set token [lindex $expression $place]
+    incr place
+    if {$token eq "!"} {
+        set value [expr {1 - [operand]}]
+    } elseif {$token eq "("} {
+        set value [either]
+        if {[lindex $expression $place] ne ")"} {
+            error "the function '$source' has no ')' where one belongs"
+        }
+        incr place
+    } elseif {$token in {0 1}} {
+        set value $token
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        if {![dict exists $pins $token]} {
+            error "the function '$source' names $token, which has no value"
+        }
+        set value [dict get $pins $token]
+    } elseif {$token eq ""} {
+        error "the function '$source' ends where an operand belongs"
+    } else {
+        error "the function '$source' has '$token' where an operand belongs"
+    }
+    while {[lindex $expression $place] eq "'"} {
+        incr place
+        set value [expr {1 - $value}]
+    }
+    return $value
 }

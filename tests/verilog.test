@@ -49,22 +49,23 @@ proc verilog_specify {text cell} {
 }
 
 # A testbench that drives every walk into one instance, a step every 10 ns,
-# and prints the output at the end of each step
+# and prints the outputs at the end of each step
 proc verilog_bench {cell walks} {
     set pins [ncl::pins $cell]
-    set output [ncl::output $cell]
-    set connections [lmap pin [concat $pins [list $output]] {string cat . $pin ( $pin )}]
+    set outputs [ncl::outputs $cell]
+    set connections [lmap pin [concat $pins $outputs] {string cat . $pin ( $pin )}]
+    set formats [join [lrepeat [llength $outputs] %b]]
     set lines [list "`timescale 1ns/1ps" "module walks;" \
-        "    reg [join $pins {, }];" "    wire $output;" \
+        "    reg [join $pins {, }];" "    wire [join $outputs {, }];" \
         "    $cell dut ([join $connections {, }]);" "    initial begin" \
-        "        #1 \$display(\"start %b\", $output);"]
+        "        #1 \$display(\"start $formats\", [join $outputs {, }]);"]
     set index 0
     foreach walk $walks {
         set number 0
         foreach step $walk {
             set vector [lindex $step 0]
             lappend lines "        \{[join $pins {, }]\} = [llength $pins]'b[join $vector {}];\
-                #10 \$display(\"step $index $number %b\", $output);"
+                #10 \$display(\"step $index $number $formats\", [join $outputs {, }]);"
             incr number
         }
         incr index
@@ -107,16 +108,16 @@ proc verilog_compare {walks output} {
     set start ""
     set done 0
     foreach line [split [string trim $output] \n] {
-        if {[regexp {^step (\d+) (\d+) ([01xz])$} $line -> walk step value]} {
+        if {[regexp {^step (\d+) (\d+) ([01xz](?: [01xz])*)$} $line -> walk step value]} {
             dict set simulated $walk,$step $value
-        } elseif {[regexp {^start ([01xz])$} $line -> start]} {
+        } elseif {[regexp {^start ([01xz](?: [01xz])*)$} $line -> start]} {
         } elseif {$line eq "done"} {
             set done 1
         } elseif {![regexp {\$finish called at} $line]} {
             error "unread line in the simulation output: '$line'"
         }
     }
-    if {$start ne "x"} {
+    if {[lsort -unique $start] ne "x"} {
         error "the output before the first walk is '$start', not x"
     }
     if {!$done} {
@@ -342,13 +343,17 @@ proc verilog_rows {text cell} {
     lmap line [lrange [split $table \n] 1 end] {string trim $line}
 }
 
-# Y after each of a list of input vectors of knv_th22n_1, which may hold x
-proc verilog_reset_steps {verilog vectors} {
+# Outputs after each of a list of input vectors, which may hold x
+proc verilog_steps {verilog cell vectors} {
+    set pins [ncl::pins $cell]
+    set outputs [ncl::outputs $cell]
+    set connections [lmap pin [concat $pins $outputs] {string cat . $pin ( $pin )}]
     set folder [verilog_folder]
-    set lines [list "`timescale 1ns/1ps" "module steps;" "    reg A, B, RST;" "    wire Y;" \
-        "    knv_th22n_1 dut (.A(A), .B(B), .RST(RST), .Y(Y));" "    initial begin"]
+    set lines [list "`timescale 1ns/1ps" "module steps;" "    reg [join $pins {, }];" \
+        "    wire [join $outputs {, }];" "    $cell dut ([join $connections {, }]);" "    initial begin"]
     foreach vector $vectors {
-        lappend lines "        {A, B, RST} = 3'b[join $vector {}]; #10 \$display(\"%b\", Y);"
+        lappend lines "        \{[join $pins {, }]\} = [llength $pins]'b[join $vector {}];\
+            #10 \$display(\"[join [lrepeat [llength $outputs] %b] {}]\", [join $outputs {, }]);"
     }
     lappend lines "        \$finish;" "    end" "endmodule"
     try {
@@ -358,7 +363,7 @@ proc verilog_reset_steps {verilog vectors} {
     } finally {
         file delete -force $folder
     }
-    regexp -all -inline -line {^[01xz]$} $output
+    regexp -all -inline -line {^[01xz]+$} $output
 }
 
 test verilog-reset-1 {one reset row with every data input as ?, then the rows with RST low} -body {
@@ -370,7 +375,7 @@ test verilog-reset-2 {every walk of knv_th22n_1 agrees in Icarus} -body {
 } -result {34 {}}
 
 test verilog-reset-3 {RST clears Y while A and B are x, and Y follows A and B once they are known} -body {
-    verilog_reset_steps $verilog_reset_v {xx1 xx0 111 110 100 000 010 011 110}
+    verilog_steps $verilog_reset_v knv_th22n_1 {xx1 xx0 111 110 100 000 010 011 110}
 } -result {0 x 0 1 1 0 0 0 1}
 
 test verilog-reset-4 {a UDP without the reset row is caught by the walks} -body {
@@ -408,6 +413,128 @@ test verilog-reset-specify {RST's specify delays are the Y rise and fall of its 
     }
     list [dict keys $specify] $problems
 } -result {{A B RST} {}}
+
+# Voter and register bit from their own case results
+set verilog_register_lib [file join $verilog_built lib register_typ.lib]
+library::write_file $verilog_register_lib [liberty::library typ_1p20V_25C -results [file join $verilog_cases char] \
+    -config [file join $verilog_cases register.toml] -lef [file join $verilog_cases lef]]
+set verilog_register_v [file join $verilog_built register.v]
+library::write_file $verilog_register_v [verilog::models -liberty $verilog_register_lib \
+    -config [file join $verilog_cases register.toml]]
+
+# Delays of every specify path, as a dict "pin output" -> {rise fall}
+proc verilog_paths {text cell} {
+    if {![regexp "module $cell \\(.*?endmodule" $text module]} {
+        error "no module $cell"
+    }
+    set delays [dict create]
+    foreach {line pin output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} $module] {
+        dict set delays "$pin $output" [list $rise $fall]
+    }
+    return $delays
+}
+
+test verilog-maj3-udp {the voter's UDP sets on any two asserted inputs and clears on any two de-asserted ones} -body {
+    set text [verilog_text $verilog_register_v]
+    if {![regexp {primitive knv_maj3_1_logic .*?table\n(.*?)\n\s*endtable} $text -> table]} {
+        error "no table of knv_maj3_1_logic"
+    }
+    list [lmap line [lrange [split $table \n] 1 end] {string trim $line}] \
+        [regexp {knv_maj3_1_logic gate \(Y, A, B, C\);} $text]
+} -result {{{1 1 ? : 1;} {1 ? 1 : 1;} {? 1 1 : 1;} {0 0 ? : 0;} {0 ? 0 : 0;} {? 0 0 : 0;}} 1}
+
+test verilog-maj3-walks {every walk of the voter agrees in Icarus} -body {
+    list [llength [ncl::walks knv_maj3_1]] [verilog_walk_differences $verilog_register_v knv_maj3_1]
+} -result {60 {}}
+
+test verilog-maj3-x {two known inputs decide Y while the third is x, and one does not} -body {
+    verilog_steps $verilog_register_v knv_maj3_1 {11x 0x0 x11 10x x00 0x1}
+} -result {1 0 1 x 0 x}
+
+test verilog-maj3-release {a UDP without the row that releases on A and B is caught by the walks} -body {
+    set path [file join $verilog_built no_release.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_register_v] "       0 0 ? : 0;\n" ""]
+    lsort -unique [lmap difference [verilog_walk_differences $path knv_maj3_1] {lrange $difference 2 4}]
+} -result {{{0 0 1} 0 x}}
+
+# The register's gates are the model's, each instance named after its net
+test verilog-regtmr-module {the register instantiates six TH22N copies, two voters and the NOR} -body {
+    set text [verilog_text $verilog_register_v]
+    if {![regexp {module knv_regtmr_1 \((.*?)\);\n(.*?)\n\n(.*?)\n\n    specify} $text -> ports head body]} {
+        error "no module knv_regtmr_1"
+    }
+    list $ports [lmap line [split $head \n] {string trim $line}] [lmap line [split $body \n] {string trim $line}]
+} -result {{D0, D1, KI, RST, Q0, Q1, KO} {{input D0, D1, KI, RST;} {output Q0, Q1, KO;} {wire Q0a, Q0b, Q0c, Q1a, Q1b, Q1c;}} {{knv_th22n_1_state Q0a_gate (Q0a, D0, KI, RST);} {knv_th22n_1_state Q0b_gate (Q0b, D0, KI, RST);} {knv_th22n_1_state Q0c_gate (Q0c, D0, KI, RST);} {knv_th22n_1_state Q1a_gate (Q1a, D1, KI, RST);} {knv_th22n_1_state Q1b_gate (Q1b, D1, KI, RST);} {knv_th22n_1_state Q1c_gate (Q1c, D1, KI, RST);} {knv_maj3_1_logic Q0_gate (Q0, Q0a, Q0b, Q0c);} {knv_maj3_1_logic Q1_gate (Q1, Q1a, Q1b, Q1c);} {nor KO_gate (KO, Q0, Q1);}}}
+
+test verilog-regtmr-primitives {each primitive is written once, the gates' before the modules} -body {
+    regexp -all -inline {(?:primitive|module) \w+} [verilog_text $verilog_register_v]
+} -result {{primitive knv_maj3_1_logic} {primitive knv_th22n_1_state} {module knv_maj3_1} {module knv_regtmr_1}}
+
+test verilog-regtmr-walks {every walk of the register agrees in Icarus on Q0, Q1 and KO} -body {
+    list [llength [ncl::walks knv_regtmr_1]] [verilog_walk_differences $verilog_register_v knv_regtmr_1]
+} -result {52 {}}
+
+test verilog-regtmr-reset {RST clears the register while D0, D1 and KI are x, and DATA passes once they are known} -body {
+    verilog_steps $verilog_register_v knv_regtmr_1 {xxx1 xxx0 0001 1001 1000 1010 0010 0000 0100 0110}
+} -result {001 xxx 001 001 001 100 100 001 001 010}
+
+test verilog-regtmr-completion {a completion that is an OR is caught by the walks} -body {
+    set path [file join $verilog_built completion_or.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_register_v] "nor KO_gate" "or KO_gate"]
+    set differences [verilog_walk_differences $path knv_regtmr_1]
+    list [expr {[llength $differences] > 0}] \
+        [lsort -unique [lmap difference $differences {
+            lassign $difference walk step vector expected value
+            expr {[lrange $expected 0 1] eq [lrange $value 0 1] && [lindex $expected 2] != [lindex $value 2]}
+        }]]
+} -result {1 1}
+
+# One wrong copy is out-voted, so the walks still pass
+test verilog-regtmr-masked {a copy wired to the other rail is masked by the voter} -body {
+    set path [file join $verilog_built wrong_copy.v]
+    verilog_save $path [verilog_replace [verilog_text $verilog_register_v] \
+        "Q0a_gate (Q0a, D0, KI, RST)" "Q0a_gate (Q0a, D1, KI, RST)"]
+    verilog_walk_differences $path knv_regtmr_1
+} -result {}
+
+# The case delays grow by 0.4 ns per ns of slew and 4 ns per pF, from
+# 0.05 ns plus 0.02 ns for each pin (D0 1 to RST 4), 0.005 ns for each
+# output (Q0 1, Q1 2, KO 3) and 0.001 ns for each edge (rise 1, fall 2)
+test verilog-regtmr-specify {a path for every pin and output that the model's arcs join, with the case delays} -body {
+    set paths [verilog_paths [verilog_text $verilog_register_v] knv_regtmr_1]
+    set problems {}
+    dict for {path values} $paths {
+        lassign $path pin output
+        set pin_digit [expr {[lsearch {D0 D1 KI RST} $pin] + 1}]
+        set output_digit [expr {[lsearch {Q0 Q1 KO} $output] + 1}]
+        foreach edge_digit {1 2} written $values {
+            set expected [expr {0.05 + 0.02 * $pin_digit + 0.005 * $output_digit + 0.001 * $edge_digit \
+                + 0.4 * 0.0186 + 4.0 * 0.005}]
+            if {abs($written - $expected) > 0.0006} {
+                lappend problems "$pin $output: $written, by hand [format %.4f $expected]"
+            }
+        }
+    }
+    list [dict keys $paths] $problems
+} -result {{{D0 Q0} {KI Q0} {RST Q0} {D1 Q1} {KI Q1} {RST Q1} {D0 KO} {D1 KO} {KI KO} {RST KO}} {}}
+
+test verilog-regtmr-no-timing {a library without the KI to KO timing group fails} -body {
+    set path [file join $verilog_built lib no_ki_ko.lib]
+    set text [verilog_text $verilog_register_lib]
+    set start [string first "pin (KO)" $text]
+    set first [string first {related_pin : "KI";} $text $start]
+    verilog_save $path [string replace $text $first [expr {$first + 18}] {related_pin : "D0";}]
+    verilog::models -liberty $path -config [file join $verilog_cases register.toml]
+} -returnCodes error -result {cell knv_regtmr_1 has 2 timing groups of pin D0, not one}
+
+test verilog-regtmr-no-fall {a register path without its cell_fall fails} -body {
+    set path [file join $verilog_built lib no_fall.lib]
+    set text [verilog_text $verilog_register_lib]
+    set start [string first {related_pin : "RST";} $text [string first "pin (Q1)" $text]]
+    set first [string first "cell_fall (delay_7x7)" $text $start]
+    verilog_save $path [string replace $text $first [expr {$first + 8}] "cell_none"]
+    verilog::models -liberty $path -config [file join $verilog_cases register.toml]
+} -returnCodes error -result {cell knv_regtmr_1, pin RST: timing has 0 groups cell_fall, not one}
 
 # Committed model
 test verilog-committed-1 {every walk of every gate agrees in Icarus with the committed verilog/knevra.v} -body {
