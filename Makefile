@@ -10,10 +10,10 @@ BUILD    := build
 BUILT_LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/knevra_site.lef $(BUILD)/lef/knevra.lef
 
 # Liberty of every corner of the specification, the Verilog models and a
-# datasheet for each threshold gate
+# datasheet for each cell with logic (every cell but the tap and the fills)
 CORNERS          := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/knevra.limits.toml)
 $(if $(CORNERS),,$(error signoff/knevra.limits.toml has no corners))
-GATES            := $(filter knv_th%,$(CELLS))
+GATES            := $(filter-out knv_tap_% knv_fill_%,$(CELLS))
 BUILT_LIB        := $(CORNERS:%=$(BUILD)/lib/knevra_%.lib)
 BUILT_VERILOG    := $(BUILD)/verilog/knevra.v
 BUILT_DATASHEETS := $(GATES:%=$(BUILD)/datasheets/%.md)
@@ -93,7 +93,7 @@ $(BUILT_LIB): $(BUILD)/lib/knevra_%.lib: flow/liberty.tcl $(WRITER_SOURCES) $(CE
 $(BUILT_VERILOG): flow/verilog.tcl $(WRITER_SOURCES) $(BUILD)/lib/knevra_typ_1p20V_25C.lib
 	tclsh flow/verilog.tcl
 
-$(BUILT_DATASHEETS): $(BUILD)/datasheets/%.md: flow/datasheet.tcl $(WRITER_SOURCES) lef/%.lef $(BUILT_LIB)
+$(BUILT_DATASHEETS): $(BUILD)/datasheets/%.md: flow/datasheet.tcl $(WRITER_SOURCES) lef/%.lef cells/%.mag $(BUILT_LIB)
 	tclsh flow/datasheet.tcl $*
 
 # Views of an earlier run are removed first, so that a failed step leaves
@@ -131,6 +131,11 @@ pin-access: lef/knevra_site.lef $(CELLS:%=lef/%.lef) flow/pin_access.tcl flow/pi
 # characteriser
 $(BUILD)/extracted/%.spice: cells/%.mag cells/%.spice
 	signoff extract signoff/knevra.toml $*
+
+# The register holds other cells as subcells, so its views and netlist follow
+# theirs too
+REGISTER_PARTS := $(foreach cell,knv_th22n_1 knv_maj3_1,cells/$(cell).mag cells/$(cell).spice) cells/knv_tap_1.mag
+$(BUILD)/lef/knv_regtmr_1.lef $(BUILD)/extracted/knv_regtmr_1.spice: $(REGISTER_PARTS)
 
 # knv_th23_1 sizing bench on the extracted cell
 th23-sizing: $(BUILD)/extracted/knv_th23_1.spice

@@ -74,6 +74,21 @@ primitive knv_th34w2_1_state (Y, A, B, C, D);
     endtable
 endprimitive
 
+primitive knv_maj3_1_logic (Y, A, B, C);
+    output Y;
+    input A, B, C;
+
+    table
+    // A B C : Y
+       1 1 ? : 1;
+       1 ? 1 : 1;
+       ? 1 1 : 1;
+       0 0 ? : 0;
+       0 ? 0 : 0;
+       ? 0 0 : 0;
+    endtable
+endprimitive
+
 `celldefine
 module knv_th23_1 (A, B, C, Y);
     input A, B, C;
@@ -130,6 +145,52 @@ module knv_th34w2_1 (A, B, C, D, Y);
         (B => Y) = (0.189, 0.222);
         (C => Y) = (0.166, 0.206);
         (D => Y) = (0.159, 0.184);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module knv_maj3_1 (A, B, C, Y);
+    input A, B, C;
+    output Y;
+
+    knv_maj3_1_logic gate (Y, A, B, C);
+
+    specify
+        (A => Y) = (0.085, 0.091);
+        (B => Y) = (0.095, 0.104);
+        (C => Y) = (0.095, 0.103);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module knv_regtmr_1 (D0, D1, KI, RST, Q0, Q1, KO);
+    input D0, D1, KI, RST;
+    output Q0, Q1, KO;
+    wire Q0a, Q0b, Q0c, Q1a, Q1b, Q1c;
+
+    knv_th22n_1_state Q0a_gate (Q0a, D0, KI, RST);
+    knv_th22n_1_state Q0b_gate (Q0b, D0, KI, RST);
+    knv_th22n_1_state Q0c_gate (Q0c, D0, KI, RST);
+    knv_th22n_1_state Q1a_gate (Q1a, D1, KI, RST);
+    knv_th22n_1_state Q1b_gate (Q1b, D1, KI, RST);
+    knv_th22n_1_state Q1c_gate (Q1c, D1, KI, RST);
+    knv_maj3_1_logic Q0_gate (Q0, Q0a, Q0b, Q0c);
+    knv_maj3_1_logic Q1_gate (Q1, Q1a, Q1b, Q1c);
+    nor KO_gate (KO, Q0, Q1);
+
+    specify
+        (D0 => Q0) = (0.218, 0.210);
+        (KI => Q0) = (0.229, 0.204);
+        (RST => Q0) = (0.172, 0.132);
+        (D1 => Q1) = (0.218, 0.211);
+        (KI => Q1) = (0.229, 0.204);
+        (RST => Q1) = (0.172, 0.133);
+        (D0 => KO) = (0.268, 0.245);
+        (D1 => KO) = (0.262, 0.243);
+        (KI => KO) = (0.261, 0.255);
+        (RST => KO) = (0.189, 0.199);
     endspecify
 endmodule
 `endcelldefine
