@@ -3,11 +3,11 @@ Design review
 
 The findings below are those of "Design review of the architecture" and
 keep its numbers. Findings 1 to 9 came from the review of the plan before any
-cell was drawn, findings 12 to 16 from runs on the first drawn cells, and
-finding 21 from a small block routed in OpenROAD. Each row gives the failing
-case, the severity that the review gave it, the fix, and the test or run that
-covers it, with the later part that brings that test where it is not built
-yet.
+cell was drawn, findings 12 to 17 from runs on the first drawn cells and a
+review of those changes, and finding 21 from a small block routed in
+OpenROAD. Each row gives the failing case, the severity that the review gave
+it, the fix, and the test or run that covers it, with the later part that
+brings that test where it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +48,11 @@ yet.
        pitch is the register width rounded up to whole sites.
      - The tap arrangement tests in ``tests/taps.test``, which check the
        20 µm bound of rules LU.a and LU.b at a spacing of 55.68 µm for every
-       core width, and count the places that hold a 51 µm cell. The
-       register's own taps and the test that the gap holds it come with
-       knv_regtmr_1.
+       core width, and count the places that hold a 51 µm cell, and
+       ``template-gap-cell-committed`` in ``tests/template.test``, which
+       reads the drawn register's LEF and layout. It is 37.44 µm wide, fits
+       the 54.72 µm gap, and since finding 17 carries two taps, at 9.12 µm
+       and 28.32 µm, so no point of it is more than 9.12 µm from a tie.
    * - 4
      - OpenSTA writes a zero delay on each arc that it disables to break a
        handshake loop, among them the completion tree's root that drives the
@@ -157,6 +159,18 @@ yet.
      - Pins use the six tracks from y = 0.84 µm to 2.94 µm.
      - ``template-pin-track-1``, ``template-pin-track-8``,
        ``template-rail-too-near-pin-track`` and ``lef-pin-on-track-1``.
+   * - 17
+     - A register 44 to 51 µm wide with one tap at mid-width leaves its
+       edges 22 to 25 µm from a tie, which fails rules LU.a and LU.b
+       wherever registers abut, as in the hand-tiled slice.
+     - serious
+     - Two knv_tap_1 subcells, at a quarter and three quarters of the
+       register's width.
+     - The drawn knv_regtmr_1, 37.44 µm wide, has its taps' centres at
+       9.12 µm and 28.32 µm. ``template-gap-cell-committed`` finds no point
+       of it more than 9.12 µm from its own ties, and signoff's drc and
+       abutment checks pass it alone and beside itself and every other
+       cell.
    * - 21
      - In OpenROAD 26Q2 ``detailed_route`` stopped with ``DRT-0073 No
        access point`` for pin A of knv_th22_1 and pin D of knv_th34w2_1 in

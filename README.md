@@ -42,6 +42,8 @@ The suite ends with a line `N passed, N failed` and exits non-zero on any failur
 
 The hold bench `bench/hold.sp` is written from the reference model by `tclsh flow/hold_bench.tcl`, which must be run again after a change to the model, and the suite fails while the committed deck differs from what it writes.
 
+The forced-copy bench `bench/tmr.sp` of knv_regtmr_1 and the description of its trace `bench/tmr.desc` are written by `tclsh bench/tmr_bench.tcl`, and the suite fails while either differs from what it writes. After each run of the deck, signoff runs `bench/tmr_post.tcl`, which gives the trace to the invariant checker and prints the count of broken invariants. The row `tmr_invariants` of `signoff/knevra.toml` holds that count at zero.
+
 The invariant checker `model/invariants.tcl` reads a VCD from Icarus or a table that ngspice writes with `wrdata`, together with a description of the signals, and reports the first violation of hysteresis, completeness of input and mutual exclusion (`tclsh model/invariants.tcl TRACE DESCRIPTION`, non-zero on a violation or an unreadable input). The suite runs it on every gate's walks in Icarus.
 
 The suite runs OpenROAD's `pin_access` on every row cell of `signoff/knevra.toml` alone, on the committed LEF, in R0, MY, MX and R180 with Metal2 to Metal5 as routing layers, and fails on any pin without an access point (`make pin-access` runs the same check). A cell added to the list is tried with no change to the test.
