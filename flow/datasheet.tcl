@@ -269,6 +269,20 @@ proc datasheet::leakage {cell_group} {
     list [expr {$sum / [llength $groups]}] $least $greatest
 }
 
+# Leakage section, one row for each corner
+proc datasheet::leakage_lines {groups names} {
+    set lines [list "## Leakage" ""]
+    lappend lines "Leakage in pW over the stable states of the cell, with the state of the least and the greatest."
+    lappend lines ""
+    lappend lines [row {Corner Mean Least Greatest}] [rule 4]
+    foreach name $names {
+        lassign [leakage [dict get $groups $name]] mean least greatest
+        lappend lines [row [list $name [format %.1f $mean] \
+            [format "%.1f (%s)" {*}$least] [format "%.1f (%s)" {*}$greatest]]]
+    }
+    return $lines
+}
+
 proc datasheet::row {cells} {
     return "| [join $cells { | }] |"
 }
@@ -446,16 +460,7 @@ proc datasheet::text {cell args} {
     }
     lappend lines ""
 
-    # Leakage
-    lappend lines "## Leakage" ""
-    lappend lines "Leakage in pW over the stable states of the cell, with the state of the least and the greatest."
-    lappend lines ""
-    lappend lines [row {Corner Mean Least Greatest}] [rule 4]
-    foreach name $names {
-        lassign [leakage [dict get $groups $name]] mean least greatest
-        lappend lines [row [list $name [format %.1f $mean] \
-            [format "%.1f (%s)" {*}$least] [format "%.1f (%s)" {*}$greatest]]]
-    }
+    lappend lines {*}[leakage_lines $groups $names]
 
     if {$reset ne ""} {
         lappend lines "" {*}[reset_lines $cell $groups $names $slew $table_loads $nominal_load]
@@ -1041,16 +1046,7 @@ proc datasheet::composite_text {cell context} {
     }
     lappend lines ""
 
-    # Leakage
-    lappend lines "## Leakage" ""
-    lappend lines "Leakage in pW over the stable states of the cell, with the state of the least and the greatest."
-    lappend lines ""
-    lappend lines [row {Corner Mean Least Greatest}] [rule 4]
-    foreach name $names {
-        lassign [leakage [dict get $groups $name]] mean least greatest
-        lappend lines [row [list $name [format %.1f $mean] \
-            [format "%.1f (%s)" {*}$least] [format "%.1f (%s)" {*}$greatest]]]
-    }
+    lappend lines {*}[leakage_lines $groups $names]
 
     if {$reset ne ""} {
         lappend lines "" {*}[composite_reset_lines $cell $groups $names $slew $table_loads $nominal_load]
