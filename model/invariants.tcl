@@ -31,10 +31,8 @@
 namespace eval invariants {
     variable invariants {hysteresis completeness exclusion}
 
-    # Why hysteresis does not apply to a voter of the library
-    variable voter_reasons {
-        knv_maj3_1 {releasing on two de-asserted inputs is its purpose, because a voter that sets on two asserted copies and releases on two de-asserted copies never lets one wrong copy move Q}
-    }
+    # Why hysteresis does not apply to a majority voter
+    variable voter_reason "releasing on two de-asserted inputs is its purpose, because a voter that sets on two asserted copies and releases on two de-asserted copies never lets one wrong copy move Q"
     variable items {hysteresis gates completeness groups exclusion pairs}
     variable units {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15}
 }
@@ -730,17 +728,13 @@ proc invariants::check {path description} {
 
 # Description of one cell's walk, from the model
 proc invariants::gate_description {cell {end ""}} {
-    variable voter_reasons
+    variable voter_reason
     set model [ncl::cell $cell]
     if {[dict get $model kind] eq "composite"} {
         return [composite_description $cell $end]
     }
     if {[dict get $model kind] eq "majority"} {
-        set reason "a majority voter releases on two de-asserted inputs by design"
-        if {[dict exists $voter_reasons $cell]} {
-            set reason [dict get $voter_reasons $cell]
-        }
-        set hysteresis [dict create reason $reason]
+        set hysteresis [dict create reason $voter_reason]
     } else {
         set gate [dict create output [ncl::output $cell] inputs [dict get $model inputs]]
         if {[dict get $model reset] ne ""} {

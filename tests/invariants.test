@@ -394,7 +394,7 @@ test invariants-model-2 {a majority voter's description says why hysteresis does
     lindex [invariants_report hysteresis_equal.vcd [invariants::gate_description test_voter]] 0
 } -cleanup {
     dict unset ncl::cells test_voter
-} -result {hysteresis: does not apply: a majority voter releases on two de-asserted inputs by design}
+} -result {hysteresis: does not apply: releasing on two de-asserted inputs is its purpose, because a voter that sets on two asserted copies and releases on two de-asserted copies never lets one wrong copy move Q}
 
 # The register bit at its ports. A trace is written from events {time
 # signal value} in ns, with every signal low and KO high at 0 ns.
@@ -485,10 +485,6 @@ test invariants-register-no-pairs {a composite without a legal pair has no rail 
 } -cleanup {
     dict unset ncl::cells test_single
 } -result {hysteresis {gates {{output Y inputs {A B}}}} completeness {reason {the cell has no legal pair of inputs}} exclusion {reason {the cell has no legal pair of inputs}}}
-
-test invariants-register-voter {knv_maj3_1's description gives the voter's own reason} -body {
-    dict get [invariants::gate_description knv_maj3_1] hysteresis
-} -result {reason {releasing on two de-asserted inputs is its purpose, because a voter that sets on two asserted copies and releases on two de-asserted copies never lets one wrong copy move Q}}
 
 test invariants-register-cycles {a DATA0 and a DATA1 cycle keep every invariant} -body {
     invariants_register_check $invariants_register_cycles
