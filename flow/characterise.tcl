@@ -1005,8 +1005,7 @@ proc char::estimate {figures side row column} {
 # corner, pin, input_edge, output_edge, related_output, sense, slews (ns),
 # loads (pF), delay, transition (ns) and energy (pJ) as rows of slews by
 # columns of loads, sides (the side states simulated), swept (those swept
-# over the grid) and transients. A result of a cell of one output that was
-# written before related_output existed may lack it. The static one holds
+# over the grid) and transients. The static one holds
 # cell, corner, capacitance (each pin's rise and fall in pF), leakage (a
 # list of when and power_pw) and transients. It is written under a
 # temporary name and renamed.
@@ -1031,11 +1030,7 @@ proc char::read_result {path} {
     if {[dict exists $result capacitance]} {
         set keys {cell corner capacitance leakage transients}
     } else {
-        set keys {cell corner pin input_edge output_edge sense slews loads delay transition energy sides swept transients}
-        if {[dict exists $result cell] && [dict get $result cell] in [ncl::cells]
-                && [llength [ncl::outputs [dict get $result cell]]] > 1} {
-            lappend keys related_output
-        }
+        set keys {cell corner pin input_edge output_edge related_output sense slews loads delay transition energy sides swept transients}
     }
     parse_dict $path $result $keys
 }

@@ -4,8 +4,8 @@ namespace eval liberty {
     variable flow [file dirname [file normalize [info script]]]
     variable root [file dirname $flow]
 
-    variable arc_keys {cell corner pin input_edge output_edge sense slews loads
-        delay transition energy sides swept transients}
+    variable arc_keys {cell corner pin input_edge output_edge related_output sense
+        slews loads delay transition energy sides swept transients}
     variable static_keys {cell corner capacitance leakage transients}
 
     # Statetable node of every gate
@@ -87,24 +87,14 @@ proc liberty::check_field {result key expected path} {
 proc liberty::collect {folder cell corner} {
     variable arc_keys
     variable static_keys
-    set keys $arc_keys
-    if {[llength [ncl::outputs $cell]] > 1} {
-        lappend keys related_output
-    }
     set arcs {}
     dict for {name arc} [char::arcs $cell] {
         set path [file join $folder $cell $corner $name result.tcl]
-        set result [read_result $path $keys]
+        set result [read_result $path $arc_keys]
         check_field $result cell $cell $path
         check_field $result corner $corner $path
-        foreach key {pin input_edge output_edge sense} {
+        foreach key {pin input_edge output_edge related_output sense} {
             check_field $result $key [dict get $arc $key] $path
-        }
-
-        # The gates' results may predate related_output, and with one
-        # output there is nothing to confuse
-        if {[dict exists $result related_output]} {
-            check_field $result related_output [dict get $arc related_output] $path
         }
         check_grid $result $path
         foreach key {delay transition energy} positive {0 1 0} {

@@ -6,6 +6,7 @@ corner slow_1p08V_125C
 pin A
 input_edge fall
 output_edge fall
+related_output Y
 sense positive_unate
 slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
 loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
