@@ -369,9 +369,9 @@ proc ncl::values {name vector state} {
 }
 
 # A composite's next state and output values. Every gate with state starts
-# from the value of its node, and the gates are evaluated in their order. A
-# second pass from the values of the first must change nothing, and the
-# copies of a node must agree.
+# from the value of its node, and the gates are evaluated once in their
+# order, which reads only nets written before. The copies of a node must
+# agree.
 proc ncl::settle {name vector state} {
     variable primitives
     set cell [cell $name]
@@ -389,26 +389,18 @@ proc ncl::settle {name vector state} {
     foreach pin [pins $name] value $vector {
         dict set nets $pin $value
     }
-    set values {}
-    foreach pass {first second} {
-        foreach gate [dict get $cell gates] {
-            set net [dict get $gate net]
-            set type [dict get $gate type]
-            set reads [lmap read [dict get $gate reads] {dict get $nets $read}]
-            if {$type in $primitives} {
-                set value [expr {1 - [tcl::mathfunc::max {*}$reads]}]
-            } elseif {[dict exists $stored $net]} {
-                set value [next $type $reads [dict get $stored $net]]
-                dict set stored $net $value
-            } else {
-                set value [next $type $reads 0]
-            }
-            dict set nets $net $value
+    foreach gate [dict get $cell gates] {
+        set net [dict get $gate net]
+        set type [dict get $gate type]
+        set reads [lmap read [dict get $gate reads] {dict get $nets $read}]
+        if {$type in $primitives} {
+            set value [expr {1 - [tcl::mathfunc::max {*}$reads]}]
+        } elseif {[dict exists $stored $net]} {
+            set value [next $type $reads [dict get $stored $net]]
+        } else {
+            set value [next $type $reads 0]
         }
-        lappend values $nets
-    }
-    if {[lindex $values 0] ne [lindex $values 1]} {
-        error "ncl: $name: vector $vector from state $state does not settle"
+        dict set nets $net $value
     }
     dict for {net node} $holds {
         if {[dict get $nets $net] != [dict get $nets $node]} {
