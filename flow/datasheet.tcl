@@ -499,7 +499,7 @@ proc datasheet::voter_text {cell} {
 # or held
 proc datasheet::node_levels {cell vector} {
     set nodes [ncl::nodes $cell]
-    set states [combinations [llength $nodes]]
+    set states [ncl::combinations [llength $nodes]]
     set nexts [lmap state $states {ncl::next $cell $vector $state}]
     set levels {}
     for {set index 0} {$index < [llength $nodes]} {incr index} {
@@ -513,36 +513,6 @@ proc datasheet::node_levels {cell vector} {
         }
     }
     return $levels
-}
-
-proc datasheet::combinations {count} {
-    set lists {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend values [expr {($code >> $bit) & 1}]
-        }
-        lappend lists $values
-    }
-    return $lists
-}
-
-# Pairs of data inputs that are never asserted together
-proc datasheet::legal_pairs {cell} {
-    set pins [ncl::pins $cell]
-    set data [ncl::data_pins $cell]
-    set pairs {}
-    foreach first $data {
-        foreach second [lrange $data [expr {[lsearch -exact $data $first] + 1}] end] {
-            set vector [lrepeat [llength $pins] 0]
-            lset vector [lsearch -exact $pins $first] 1
-            lset vector [lsearch -exact $pins $second] 1
-            if {![ncl::legal $cell $vector]} {
-                lappend pairs [list $first $second]
-            }
-        }
-    }
-    return $pairs
 }
 
 # Gates of a composite cell, each a dict of net, type and reads
@@ -605,34 +575,11 @@ proc datasheet::composition {cell} {
     return $sentences
 }
 
-# The output that is high exactly while every node is low, or nothing
-proc datasheet::completion {cell} {
-    set outputs [ncl::outputs $cell]
-    foreach output $outputs {
-        if {$output in [ncl::nodes $cell]} {
-            continue
-        }
-        set index [lsearch -exact $outputs $output]
-        set follows 1
-        foreach entry [ncl::states $cell] {
-            lassign $entry vector state
-            set low [expr {[lsort -unique $state] eq "0"}]
-            if {[lindex [ncl::values $cell $vector $state] $index] != $low} {
-                set follows 0
-            }
-        }
-        if {$follows} {
-            return $output
-        }
-    }
-    return ""
-}
-
 # Meaning of each pin of a composite cell from its part in the model
 proc datasheet::meanings {cell} {
     set reset [dict get [ncl::cell $cell] reset]
-    set pairs [legal_pairs $cell]
-    set completion [completion $cell]
+    set pairs [dict get [ncl::cell $cell] legal]
+    set completion [dict get [ncl::cell $cell] completion]
     set meanings [dict create]
     foreach pin [ncl::data_pins $cell] {
         dict set meanings $pin "request from the stage after, high for DATA and low for NULL"
@@ -715,7 +662,7 @@ proc datasheet::composite_reset_lines {cell groups names slew table_loads nomina
         if {![lindex $vector [lsearch -exact $pins $reset]]} {
             continue
         }
-        foreach state [combinations [llength [ncl::nodes $cell]]] {
+        foreach state [ncl::combinations [llength [ncl::nodes $cell]]] {
             lappend levels [ncl::values $cell $vector $state]
         }
     }
@@ -738,7 +685,7 @@ proc datasheet::composite_reset_lines {cell groups names slew table_loads nomina
     lappend lines "$text, whatever [series $data] do." ""
 
     # The data rails stay NULL
-    set rails [concat {*}[legal_pairs $cell]]
+    set rails [concat {*}[dict get [ncl::cell $cell] legal]]
     set races [gate_races $cell]
     foreach race $races {
         lassign $race pin others
@@ -808,7 +755,7 @@ proc datasheet::composite_reset_lines {cell groups names slew table_loads nomina
     if {[llength $releases] && $asserted} {
         set releases [lsort -command [list datasheet::pin_order $outputs] -unique $releases]
         lappend lines "The fall of $reset moves [series $releases] only while [join $rails { or }] is asserted,\
-            which the condition above excludes, so its tables below apply only outside it." ""
+            which the condition above forbids. Its tables below describe that release." ""
     }
 
     # RST's own arcs
@@ -886,11 +833,7 @@ proc datasheet::tap_lines {cell layout width tap tap_width tie_distance} {
         lappend lines "The cell carries no $tap, so it needs the row's taps within [format %g $tie_distance] \u00b5m."
         return $lines
     }
-    set farthest [lindex $instances 0 0]
-    foreach left [lrange $instances 0 end-1] right [lrange $instances 1 end] {
-        set farthest [expr {max($farthest, ([lindex $right 0] - [lindex $left 1]) / 2.0)}]
-    }
-    set farthest [expr {max($farthest, $width - [lindex $instances end 1])}]
+    set farthest [lindex [taps::row_worst [lmap instance $instances {list {*}$instance 0.0}] $width] 0]
     set places [lmap instance $instances {
         format "%.2f to %.2f \u00b5m" {*}$instance
     }]
@@ -916,8 +859,8 @@ proc datasheet::composite_text {cell context} {
     set nodes [ncl::nodes $cell]
     set data [ncl::data_pins $cell]
     set reset [dict get [ncl::cell $cell] reset]
-    set pairs [legal_pairs $cell]
-    set completion [completion $cell]
+    set pairs [dict get [ncl::cell $cell] legal]
+    set completion [dict get [ncl::cell $cell] completion]
     set layout [file join [dict get $options -layout] $cell.mag]
 
     set lines [list "<!-- Generated by flow/datasheet.tcl from model/ncl.tcl, lef/$cell.lef, cells/$cell.mag and the Liberty of every corner. Do not edit. -->"]

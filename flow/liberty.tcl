@@ -254,32 +254,6 @@ proc liberty::area {width height} {
     format %.4f [expr {$width * $height}]
 }
 
-# Statetable rows: one row with the node as - where the vector sets the
-# output whatever it holds, and a row for each held value otherwise. A reset
-# takes one row of its own with every data input as -, and the rows below
-# have it low.
-proc liberty::statetable_rows {cell} {
-    set rows {}
-    set reset [expr {[dict get [ncl::cell $cell] reset] ne ""}]
-    set data [llength [ncl::data_pins $cell]]
-    if {$reset} {
-        lappend rows "[join [lrepeat $data -]] H : - : [lindex {L H} [ncl::reset_level $cell]]"
-    }
-    foreach row [ncl::table $cell] {
-        lassign $row vector low high
-        if {[ncl::reset_value $cell $vector]} {
-            continue
-        }
-        set inputs [join [lmap value $vector {lindex {L H} $value}]]
-        if {$low == $high} {
-            lappend rows "$inputs : - : [lindex {L H} $low]"
-        } else {
-            lappend rows "$inputs : L : [lindex {L H} $low]" "$inputs : H : [lindex {L H} $high]"
-        }
-    }
-    return $rows
-}
-
 # Statetable nodes: IQ for one node, and I before each node's name for several
 proc liberty::node_names {cell} {
     variable node
@@ -290,26 +264,13 @@ proc liberty::node_names {cell} {
     lmap name $nodes {string cat I $name}
 }
 
-# Every list of count values 0 and 1, in counting order
-proc liberty::combinations {count} {
-    set lists {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend values [expr {($code >> $bit) & 1}]
-        }
-        lappend lists $values
-    }
-    return $lists
-}
-
 proc liberty::levels {values} {
     join [lmap value $values {lindex {L H} $value}]
 }
 
-# Statetable rows of a cell with several nodes. A pin that sets every node
-# to one level whatever the rest holds takes one row with every other input
-# and node as -, and the rows below have it low. Every other legal vector
+# Statetable rows. The last pin that sets every node to one level whatever
+# the rest holds takes one row with every other input and node as -, and the
+# rows below have it low. Every other legal vector
 # gets its rows with the nodes split only where a next value depends on
 # them, so each legal vector matches exactly one row from every node level.
 # A vector that asserts both inputs of a legal pair matches no row, because
@@ -317,7 +278,7 @@ proc liberty::levels {values} {
 # a warning either way.
 proc liberty::node_rows {cell} {
     set pins [ncl::pins $cell]
-    set states [combinations [llength [ncl::nodes $cell]]]
+    set states [ncl::combinations [llength [ncl::nodes $cell]]]
     set vectors [ncl::vectors $cell]
 
     set forcing ""
@@ -357,7 +318,7 @@ proc liberty::node_rows {cell} {
 # vector, split on the first free node on which a next value depends
 proc liberty::cube_rows {cell vector cube} {
     set states {}
-    foreach state [combinations [llength $cube]] {
+    foreach state [ncl::combinations [llength $cube]] {
         set inside 1
         foreach symbol $cube value $state {
             if {$symbol ne "-" && $symbol ne [lindex {L H} $value]} {
@@ -505,11 +466,7 @@ proc liberty::gate_lines {cell size results} {
     set nodes [node_names $cell]
     set functions [dict create]
     if {[ncl::has_state $cell]} {
-        if {[llength $nodes] == 1} {
-            set rows [statetable_rows $cell]
-        } else {
-            set rows [node_rows $cell]
-        }
+        set rows [node_rows $cell]
         lappend lines "    statetable (\"[join [ncl::pins $cell]]\", \"[join $nodes]\") \{"
         set first "      table : \""
         set last [expr {[llength $rows] - 1}]

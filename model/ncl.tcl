@@ -413,18 +413,27 @@ proc ncl::settle {name vector state} {
 # Every legal input vector, in counting order with the first pin as the high
 # bit
 proc ncl::vectors {name} {
-    set width [llength [pins $name]]
     set vectors {}
-    for {set code 0} {$code < (1 << $width)} {incr code} {
-        set vector {}
-        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend vector [expr {($code >> $bit) & 1}]
-        }
+    foreach vector [combinations [llength [pins $name]]] {
         if {[legal $name $vector]} {
             lappend vectors $vector
         }
     }
     return $vectors
+}
+
+# Every list of count values 0 and 1, in counting order with the first value
+# as the high bit
+proc ncl::combinations {count} {
+    set lists {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend values [expr {($code >> $bit) & 1}]
+        }
+        lappend lists $values
+    }
+    return $lists
 }
 
 # Stored states that the table covers: 0 and 1 for a gate, the states that

@@ -386,4 +386,8 @@ test model-composite-count {a composite cell has no count} -body {
     ncl::count knv_regtmr_1 {1 0 1 0}
 } -returnCodes error -result {ncl: knv_regtmr_1 is a composite cell and has no count}
 
+test model-combinations {every list of two values, the first value as the high bit} -body {
+    list [ncl::combinations 2] [ncl::combinations 0]
+} -result {{{0 0} {0 1} {1 0} {1 1}} {{}}}
+
 cleanupTests

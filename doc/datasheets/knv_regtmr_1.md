@@ -115,7 +115,7 @@ RST is active high. While it is high Q0 and Q1 are low and KO is high, whatever 
 
 D0 and D1 must stay NULL while RST is high. Every copy is a knv_th22n_1, whose own datasheet describes how its release races a data input, so RST must not fall at the same time as D0 falls while KI is asserted, or as D1 falls while KI is asserted, or as KI falls while D0 or D1 is asserted. A copy can come out of such a race high, and where two copies of a rail do, the cell leaves reset holding DATA. With D0 and D1 NULL at the release no copy can rise, whatever the other inputs do, and no race can arise. The Liberty carries no recovery or removal constraint for RST.
 
-The fall of RST moves Q0, Q1 and KO only while D0 or D1 is asserted, which the condition above excludes, so its tables below apply only outside it.
+The fall of RST moves Q0, Q1 and KO only while D0 or D1 is asserted, which the condition above forbids. Its tables below describe that release.
 
 Delays and transitions from RST at an input slew of 18.6 ps, each in the slowest state of D0, D1 and KI.
 
