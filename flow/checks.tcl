@@ -928,9 +928,14 @@ proc checks::macro_problems {lefName macro arrayName} {
         if {$use in {POWER GROUND}} {
             continue
         }
+        set reached [list $template(pin_layer) [lindex $template(vtrack_layers) 0]]
         set shapes {}
         foreach rect $lef(pin,$macro,$pin,rects) {
             lassign $rect layer left bottom right top
+            if {$layer ni $reached} {
+                lappend problems "pin $pin of $macro has a $layer RECT, above the\
+                    [join $reached { and }] that the router reaches it on"
+            }
             if {$layer eq $template(pin_layer)} {
                 lappend shapes [list [expr {$left + $origin_x}] [expr {$bottom + $origin_y}] \
                                      [expr {$right + $origin_x}] [expr {$top + $origin_y}]]

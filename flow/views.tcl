@@ -40,7 +40,6 @@ proc header {path source} {
     close $handle
 }
 
-
 # A pin's metal above Metal2 goes to OBS. Magic writes every shape of a pin's
 # net as the pin, and knv_regtmr_1 carries KI, RST and its data rails across
 # the whole cell on Metal3, which made OpenROAD's pin access take over ten

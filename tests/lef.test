@@ -97,6 +97,10 @@ test lef-pin-own-metal2 {a pin's own Metal2 over its intersection} -body {
     case_problems pin_own_metal2.lef
 } -result {}
 
+test lef-pin-metal3 {pin A with a Metal3 RECT beside its own Metal2} -body {
+    case_problems pin_metal3.lef
+} -result {{pin_metal3.lef: pin A of knv_case_1 has a Metal3 RECT, above the Metal1 and Metal2 that the router reaches it on}}
+
 test lef-pin-other-pin-metal2 {pin B's Metal2 over pin A's only intersection} -body {
     mentions [case_problems pin_other_pin_metal2.lef] "*pin A * other Metal2 comes within*"
 } -result 1

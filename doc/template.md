@@ -48,7 +48,7 @@ The router lands its Via1 on the intersection and leaves on the Metal2 track abo
 
 The intersection must lie at least half a wire width (0.08 µm) inside the pin on every side, where the pin's Metal1 shapes may cover that square together. Intersections on the cell's sides (x = 0 and x = the cell width) do not count, because a via there would land on the neighbour's side as well. For example, a pin drawn as a vertical Metal1 strip 0.20 µm wide, centred on x = 0.96 µm, that reaches from y = 1.18 µm to 1.76 µm covers two intersections, at y = 1.26 µm and 1.68 µm. A strip from y = 1.19 µm to 1.60 µm holds only the intersection at 1.26 µm, by 0.07 µm, and fails.
 
-Magic writes every shape of a pin's net as the pin, down through the subcells. knv_regtmr_1 carries KI, RST and its data rails across its whole width on Metal3, and with those runs as pin shapes OpenROAD's pin access took 10 min 29 s of CPU on that cell alone, against 22 s with them as OBS, all pins reached both times. So the LEF keeps each pin's Metal1 and Metal2 and writes its Metal3 and above as OBS, and the router reaches every pin on Metal1 as on the gates.
+Magic writes every shape of a pin's net as the pin, down through the subcells. knv_regtmr_1 carries KI, RST and its data rails across its whole width on Metal3, and with those runs as pin shapes OpenROAD's pin access took 10 min 29 s of CPU on that cell alone, against 22 s with them as OBS, all pins reached both times. So the LEF keeps each pin's Metal1 and Metal2 and writes its Metal3 and above as OBS, and the router reaches every pin on Metal1 as on the gates. The LEF check reports any pin shape above Metal2.
 
 These two rules are what the LEF check reads. The router asks for a little more, because the Via1 Metal1 pad (0.29 by 0.21 µm) must fit the pin's Metal1 without leaving a notch or a step. Pin D of the first knv_th34w2_1 met both rules on a stub 0.16 µm wide and still had no access point. So the suite also runs OpenROAD's pin access on every row cell alone in R0, MY, MX and R180, with Metal2 to Metal5 as routing layers, and that run is the one that decides (`pin-access-committed`).
 
