@@ -31,6 +31,8 @@ namespace eval tmr_bench {
     variable trace tmr_trace.data
 }
 
+source [file join $tmr_bench::root flow library.tcl]
+
 # Name of a case, such as a0_low
 proc tmr_bench::tag {copy value way} {
     return $copy$value\_$way
@@ -334,12 +336,6 @@ proc tmr_bench::description {} {
     return "[join $lines \n]\n"
 }
 
-proc tmr_bench::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc tmr_bench::main {arguments} {
     variable root
     set usage "usage: tclsh bench/tmr_bench.tcl ?-deck FILE? ?-description FILE?"
@@ -356,8 +352,8 @@ proc tmr_bench::main {arguments} {
         dict set paths $option $path
     }
     if {[catch {
-        write [dict get $paths -deck] [deck]
-        write [dict get $paths -description] [description]
+        library::write_file [dict get $paths -deck] [deck]
+        library::write_file [dict get $paths -description] [description]
     } message]} {
         puts stderr "tmr_bench: $message"
         return 1
