@@ -52,8 +52,9 @@ namespace eval char {
     # A composite cell's outputs come from gates behind its inputs, so their
     # transition does not follow the input ramp. knv_regtmr_1's KO rises
     # through the two series PMOS devices of its NOR, and at the slow corner
-    # with 300 fF it is still more than 1% short of VDD 9 ns after the edge,
-    # so the window grows twice as fast with the load.
+    # with 300 fF it was still 10.8 mV short of VDD at the end of the gates'
+    # window, the ramp and 10 ns after the edge, so the window grows twice as
+    # fast with the load.
     variable composite_sizing {transition_per_ramp 0 window_per_farad 6e4}
 
     # Windows of the sweep, from the corner points of the same side state
@@ -354,14 +355,22 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
         start "find $y at=$td" \
         end "find $y at=$to"]
 
-    # Other outputs that rise take their load's charge from the supply too
+    # Other outputs that rise take their load's charge from the supply too,
+    # and every other output that moves must have settled by the end
     set outputs [ncl::outputs $cell]
     set before [ncl::values $cell $vector $state]
     set after [ncl::values $cell [ncl::flip $vector [lsearch -exact [ncl::pins $cell] $pin]] $state]
     set rising {}
+    set moved {}
     foreach output [other_outputs $cell $measured] {
         set index [lsearch -exact $outputs $output]
-        if {[lindex $after $index] > [lindex $before $index]} {
+        set value [lindex $after $index]
+        if {$value == [lindex $before $index]} {
+            continue
+        }
+        dict set measures end_[net $output] "find v([net $output]) at=$to"
+        dict set moved end_[net $output] [list $output $value]
+        if {$value} {
             set name load_[net $output]
             dict set measures $name "integ i(vload_[net $output]) from=$td to=$to"
             lappend rising $name
@@ -372,7 +381,7 @@ proc char::arc_plan {cell corner arc side slew load {estimate {}}} {
 
     dict create kind arc waves $waves load $capacitance grid $grid stop [expr {$end + [lindex [dict get $grid output] 1]}] \
         measures [dict merge $measures $more] prints $prints pins $pins vdd $vdd edge $edge end $end ramp $ramp \
-        output_edge $output_edge from $from vector $vector measured $measured rising $rising \
+        output_edge $output_edge from $from vector $vector measured $measured rising $rising moved $moved \
         label [output_text $cell $measured] \
         describe "slew $slew ns, load $load pF, state [state_text $cell $vector $state]"
 }
@@ -799,6 +808,13 @@ proc char::arc_figures {plan values} {
     if {![at_rail $end $end_rail $vdd]} {
         lappend problems "$text is $end V at the end of the window\
             ([format %.6g [expr {[dict get $plan end] * 1e9}]] ns), short of $end_rail V"
+    }
+    dict for {name moved} [dict get $plan moved] {
+        lassign $moved output value
+        set rail [level $value $vdd]
+        if {![at_rail [dict get $values $name] $rail $vdd]} {
+            lappend problems "output $output is [dict get $values $name] V at the end of the window, short of $rail V"
+        }
     }
     set crossing [dict get $values crossing]
     if {abs($crossing - $delay_level * $vdd) > $edge_agreement * $vdd} {
