@@ -104,8 +104,10 @@ brings that test where it is not built yet.
        knv_th34w2_1 takes 500 transients per corner (501 at the fast
        corner) with its static run, against 815 with every side state
        swept, and knv_th23_1 takes 323 against 458. The Results document
-       (Characterisation, Budgets) holds the times of the four gates against
-       the budget. The register, which dominates, is not characterised yet.
+       (Characterisation, Budgets) holds the times of the cells against the
+       budget. knv_regtmr_1 takes 1,457 transients per corner, under the
+       1,600 of the budget, but 174.5 CPU-minutes at three corners, so a
+       two-core run passes 60 minutes and is listed as unmet.
    * - 9
      - The Metal1 tracks at y = 0.21 µm and 3.57 µm lie under the 0.44 µm
        rails, so only seven of the nine tracks can carry a pin.
@@ -192,10 +194,10 @@ brings that test where it is not built yet.
 Cases from the second review of the plan
 ----------------------------------------
 
-A second reading of the plan raised two more cases. Neither part is built
-yet, so neither case has been simulated on its part. Each stays on the pending list
-(``plan:case:tmr_correct_rail_high`` and ``plan:case:filter_negative_dip``)
-until its part is built and the case is simulated.
+A second reading of the plan raised two more cases. The first is now
+simulated on the drawn register. The second waits for knv_dly_1 and stays on
+the pending list as ``plan:case:filter_negative_dip`` until its part is built
+and the case is simulated.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +222,12 @@ until its part is built and the case is simulated.
        is held high through NULL for both DATA values. The register's voter
        must release with any two copies low, or else the bench must report
        the stall as unmasked.
-     - Not built yet. The register and its bench come with knv_regtmr_1.
+     - Covered by the six cases of ``bench/tmr.sp`` that hold a copy of
+       the correct rail high through NULL (a0_high, b0_high and c0_high for
+       DATA0, a1_high, b1_high and c1_high for DATA1). With the majority
+       voter all 18 cases were masked at the three corners in the sign-off
+       run of ``.ci/run`` on commit 3475e07, and the fault
+       ``regtmr_voter_cut_high`` left b0_high and c0_high stalled there.
    * - 2
      - The transient filter is specified and tested for positive pulses
        only, so a short dip on an asserted rail can pass. With a delay cell
@@ -233,4 +240,4 @@ until its part is built and the case is simulated.
        only if both polarities pass, and ``narrow_passed`` counts one if
        either passes.
      - Not built yet. It comes with knv_dly_1 and the filter bench in
-       phase 2.
+       phase 2, whose wide and narrow pulses are sent in both polarities.

@@ -1,6 +1,6 @@
 # Results
 
-knv_th23_1, knv_th22_1, knv_th22n_1 and knv_th34w2_1 are the gates with every view that a digital flow reads. Their tables come from our own ngspice runs on the netlist that `signoff extract` writes, and the figures below say which run made them. Unless a section names another run, the figures come from `.ci/run` on a clean clone of commit 8328889 on this machine's eight cores, in which the suite ended 596 passed, 0 failed and sign-off ended `SIGNOFF OPEN` with only listed items open.
+knv_th23_1, knv_th22_1, knv_th22n_1, knv_th34w2_1, the voter knv_maj3_1 and the register bit knv_regtmr_1 are the cells with every view that a digital flow reads. Their tables come from our own ngspice runs on the netlist that `signoff extract` writes, and the figures below say which run made them. Unless a section names another run, the figures come from `.ci/run` on a clean clone of commit 8328889 on this machine's eight cores, in which the suite ended 596 passed, 0 failed and sign-off ended `SIGNOFF OPEN` with only listed items open.
 
 ## Characterisation
 
@@ -12,11 +12,14 @@ knv_th23_1, knv_th22_1, knv_th22n_1 and knv_th34w2_1 are the gates with every vi
 | knv_th23_1 | 6 | 6 and 3 | 441 | 323 |
 | knv_th22n_1 | 6 | 3 and 5 | 392 | 408 |
 | knv_th34w2_1 | 8 | 12 and 4 | 784 | 500, and 501 at the fast corner |
+| knv_maj3_1 | 6 | 6 and 6 | 588 | 422, and 377 at the slow corner |
+| knv_regtmr_1 | 20 | 16 and 16 | 1,568 | 1,457 |
 
-The static run of input capacitance and leakage takes 10, 17, 16 and 31 transients for the four cells in that order.
+The static run of input capacitance and leakage takes 10, 17, 16 and 31 transients for the four gates in that order, and 24 for the register. The register's 20 arcs are keyed by the output they move (D0 to Q0, KI to KO and so on), and each is measured on its own output with the grid's load while the other outputs carry 1 fF.
 
 Two arcs swept more than one side state at every corner. RST rising, which clears Y of knv_th22n_1 from three states, takes 147 transients, because the slowest state is not the same at all four corner points. D completing B, C and D of knv_th34w2_1 takes 98, for two side states. Every other arc agreed at its corner points. At the fast corner, one leakage state of knv_th34w2_1 still moved by more than 1% at the end of the 100 µs rest and was run once more with a 1 ms rest, which gives the one extra transient.
 
+The register sweeps every side state of RST falling to Q0 and to Q1 (three each) and of RST rising to KO (six) at every corner. Those states differ only in D and KI while RST clears the copies, so their delays agree within noise and the slowest changes between corner points. knv_maj3_1 sweeps both side states of A rising and A falling at the typical and fast corners, and of A falling at the slow corner, because the two states (B or C asserted) time alike.
 | Cell | typ_1p20V_25C, runs / wall (s) | slow_1p08V_125C, runs / wall (s) | fast_1p32V_m40C, runs / wall (s) |
 |---|---|---|---|
 | knv_th22_1 | 30.1 / 10.2 | 25.4 / 10.4 | 32.1 / 11.5 |
@@ -26,16 +29,25 @@ Two arcs swept more than one side state at every corner. RST rising, which clear
 
 The runs add up to 930.6 s, 15.5 CPU-minutes for the four gates at three corners. A transient takes 0.1 to 0.3 s, including the 100 µs rest before each edge, which runs with long time steps.
 
+The voter and the register were characterised in `.ci/run` on a clean clone of commit 3475e07, while other ngspice runs shared the eight cores.
+
+| Cell | typ_1p20V_25C, runs / wall (s) | slow_1p08V_125C, runs / wall (s) | fast_1p32V_m40C, runs / wall (s) |
+|---|---|---|---|
+| knv_maj3_1 | 59.9 / 15.3 | 44.7 / 13.3 | 65.8 / 16.6 |
+| knv_regtmr_1 | 3,429.8 / 934.3 | 3,043.5 / 947.1 | 3,998.5 / 945.8 |
+
+The register takes 174.5 CPU-minutes at three corners, 2.1 to 2.7 s a transient, against 45 to 60 CPU-minutes in the plan. Its RST arcs that sweep three side states take 147 transients and 300 to 426 s each, and RST rising to KO takes 294 transients and 560 to 669 s, the longest single target, which sets most of the 15.6 minutes of wall time a corner. In the characteriser's first runs of the same targets, also beside other jobs, the three corners took 2,256, 2,227 and 2,958 s.
+
 The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps and 300 fF, the two side states of A rising differ by 2% (919.7 ps and 939.6 ps at the typical corner, in the run on commit 051661f), so an ordering that flips between corner points would be found there, but one that flips only inside the grid would not.
 
 ## Budgets
 
 | Item | Budget | Measured | State |
 |---|---|---|---|
-| CI on a clean clone, eight cores | at most 45 minutes | 243 s (1 s of tool checks, 242 s of `make test`), in `.ci/run` on a clean clone of ebd0cdf with the pin access and usage tests | met |
-| CI on a clean clone, two cores | at most 60 minutes | 679 s (1 s of tool checks, 678 s of `make test`), in a run of the same commit held to two cores with `taskset -c 6,7` | met |
-| transients for each cell and corner | at most 1,600 | 501 at the most, for knv_th34w2_1 | met |
-| phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates | knv_regtmr_1 and knv_maj3_1 are not characterised yet |
+| CI on a clean clone, eight cores | at most 45 minutes | 2,705 s (1 s of tool checks, 2,704 s of `make test`), in `.ci/run` on a clean clone of 3475e07 while other ngspice runs shared the cores. Before the register, 243 s on ebd0cdf | 5 s over, listed in `signoff/pending` |
+| CI on a clean clone, two cores | at most 60 minutes | not run since the register. Its characterisation alone is 174.5 CPU-minutes, over 87 minutes on two cores. Before the register, 679 s on ebd0cdf with `taskset -c 6,7` | unmet, listed in `signoff/pending` |
+| transients for each cell and corner | at most 1,600 | 1,457 at the most, for knv_regtmr_1 | met |
+| phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates, 2.8 for knv_maj3_1 and 174.5 for knv_regtmr_1 | over, because a register transient takes 2.1 to 2.7 s against the plan's 1.2 to 1.6 s |
 | cycle time, `ki` fanout, filter delay, slice bench | | not measured | their rows are in `signoff/pending` |
 
 ## Hold bench
@@ -58,6 +70,22 @@ The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps 
 | | knv_th34w2_1 | 21.9 | 14.5 | 0.7 |
 
 Every gate keeps Z within 5% of its rail (54 mV at the slow corner). In the same run the fault `th23_hold_removed`, which removes XH1_Y from knv_th23_1, was caught by `spec:hold_th23`, and `th34w2_weight_swapped`, which exchanges A and B in the networks of knv_th34w2_1, was caught by the logic check. The design review expected an intact gate to move Z by up to 245 mV at the slow corner. The drawn cells move it by 50 mV at most.
+
+## Register bit under a forced copy
+
+`bench/tmr.sp` holds 18 knv_regtmr_1 registers, one for each case, on the extracted netlist. Each register runs in a handshake with an environment that answers KO and Q after 0.5 ns, and one copy is forced through 20 mS to its wrong level from 6 ns to 13.6 ns, which spans more than three DATA/NULL cycles at the slow corner. The run checks one cycle before the force, one during it and one after it. The figures below come from the sign-off run of `.ci/run` on commit 3475e07.
+
+| Corner | Cases | Unmasked | Broken invariants at the ports |
+|---|---|---|---|
+| typ_1p20V_25C | 18 | 0 | 0 |
+| slow_1p08V_125C | 18 | 0 | 0 |
+| fast_1p32V_m40C | 18 | 0 | 0 |
+
+In the same run both planted faults were caught at every corner. With input A of the rail-0 voter tied low (`regtmr_voter_cut_low`) the voter is AND(Q0b, Q0c), so forcing either of them low stops DATA0 (cases b0_low and c0_low, 2 unmasked). With it tied high (`regtmr_voter_cut_high`) the voter is OR(Q0b, Q0c), so holding either of them high through NULL stalls the handshake (b0_high and c0_high) and forcing either high during DATA1 asserts Q0 beside Q1 (b1_other and c1_other), 4 unmasked.
+
+The environment and the cycle were checked by hand on case a0_low at the slow corner, in a run of the deck on the extracted register made while the bench was written (`signoff sim`). Each environment delay came out between 0.4996 ns and 0.5004 ns. The register took 347.5 ps from D0 rising to Q0 rising, 75.9 ps from Q0 to KO falling, 314.3 ps from D0 falling to Q0 falling and 108.3 ps from Q0 to KO rising. With the two environment delays that is 1.8456 ns, and the run measured 1.8456 ns from one rise of D0 to the next. The forced net sat at 4.695 mV while the copy drove 93.90 µA into the 20 mS, which is the same 4.695 mV.
+
+One deck holds about 2,000 extracted transistors and simulates 21.2 ns with a 10 ps step. In the runs made while the bench was written it took 178 to 207 s of ngspice a corner.
 
 ## Falling edge after a rest
 
@@ -104,3 +132,5 @@ The new Metal1 and the moved strap change the extracted cells a little. The figu
 | knv_th34w2_1 | D | 6.55 / 6.26 / 6.85 | 6.60 / 6.31 / 6.90 |
 
 No delay or transition in the datasheets of the two cells moved by more than 0.4 ps. knv_th34w2_1 rises in 188.9 ps at the typical corner with 18.6 ps and 5 fF, 0.1 ps slower than before, and falls in 222.4 ps as before.
+
+knv_maj3_1 and knv_regtmr_1 reach every pin in the four orientations as well, 16 and 28 pins, in the suite's `pin-access-committed` in `.ci/run` on commit 3475e07. The register's first LEF carried the Metal3 runs of KI, RST, D0, D1, Q0 and Q1 as pin shapes, because Magic writes every shape of a pin's net as the pin. On that LEF `pin_access` took 10 min 29 s of CPU on the register alone, in a run made while the register was drawn. With the pins' Metal3 written as OBS, a run of `flow/pin_access.tcl` on the register and the voter together took 25 s, and every pin still had an access point.
