@@ -106,7 +106,7 @@ brings that test where it is not built yet.
        swept, and knv_th23_1 takes 323 against 458. The Results document
        (Characterisation, Budgets) holds the times of the cells against the
        budget. knv_regtmr_1 takes 1,457 transients per corner, under the
-       1,600 of the budget, but 174.5 CPU-minutes at three corners, so a
+       1,600 of the budget, but 143.6 CPU-minutes at three corners, so a
        two-core run passes 60 minutes and is listed as unmet.
    * - 9
      - The Metal1 tracks at y = 0.21 µm and 3.57 µm lie under the 0.44 µm

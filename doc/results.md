@@ -29,14 +29,14 @@ The register sweeps every side state of RST falling to Q0 and to Q1 (three each)
 
 The runs add up to 930.6 s, 15.5 CPU-minutes for the four gates at three corners. A transient takes 0.1 to 0.3 s, including the 100 µs rest before each edge, which runs with long time steps.
 
-The voter and the register were characterised in `.ci/run` on a clean clone of commit 3475e07, while other ngspice runs shared the eight cores.
+The voter and the register were characterised in `.ci/run` on a clean clone of commit 39155d1, with nothing else running on the eight cores.
 
 | Cell | typ_1p20V_25C, runs / wall (s) | slow_1p08V_125C, runs / wall (s) | fast_1p32V_m40C, runs / wall (s) |
 |---|---|---|---|
-| knv_maj3_1 | 59.9 / 15.3 | 44.7 / 13.3 | 65.8 / 16.6 |
-| knv_regtmr_1 | 3,429.8 / 934.3 | 3,043.5 / 947.1 | 3,998.5 / 945.8 |
+| knv_maj3_1 | 59.2 / 15.2 | 48.0 / 12.3 | 70.7 / 20.3 |
+| knv_regtmr_1 | 2,762.9 / 745.8 | 2,672.4 / 821.7 | 3,181.4 / 784.7 |
 
-The register takes 174.5 CPU-minutes at three corners, 2.1 to 2.7 s a transient, against 45 to 60 CPU-minutes in the plan. Its RST arcs that sweep three side states take 147 transients and 300 to 426 s each, and RST rising to KO takes 294 transients and 560 to 669 s, the longest single target, which sets most of the 15.6 minutes of wall time a corner. In the characteriser's first runs of the same targets, also beside other jobs, the three corners took 2,256, 2,227 and 2,958 s.
+The register takes 143.6 CPU-minutes at three corners, 1.8 to 2.2 s a transient, against 45 to 60 CPU-minutes in the plan. Its RST arcs that sweep three side states take 147 transients and 258 to 357 s each, and RST rising to KO takes 294 transients and 436 to 565 s, the longest single target. In `.ci/run` on 3475e07, with other ngspice runs sharing the cores, the same targets took 3,430, 3,044 and 3,999 s.
 
 The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps and 300 fF, the two side states of A rising differ by 2% (919.7 ps and 939.6 ps at the typical corner, in the run on commit 051661f), so an ordering that flips between corner points would be found there, but one that flips only inside the grid would not.
 
@@ -44,10 +44,10 @@ The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps 
 
 | Item | Budget | Measured | State |
 |---|---|---|---|
-| CI on a clean clone, eight cores | at most 45 minutes | 2,705 s (1 s of tool checks, 2,704 s of `make test`), in `.ci/run` on a clean clone of 3475e07 while other ngspice runs shared the cores. Before the register, 243 s on ebd0cdf | 5 s over, listed in `signoff/pending` |
-| CI on a clean clone, two cores | at most 60 minutes | not run since the register. Its characterisation alone is 174.5 CPU-minutes, over 87 minutes on two cores. Before the register, 679 s on ebd0cdf with `taskset -c 6,7` | unmet, listed in `signoff/pending` |
+| CI on a clean clone, eight cores | at most 45 minutes | 2,212 s (2 s of tool checks, 2,210 s of `make test`), in `.ci/run` on a clean clone of 39155d1 with nothing else running. Of that, each corner of the register's characterisation ran 746 to 822 s from its first start to its last end, and the faults of sign-off 391 s. On 3475e07, with other ngspice runs sharing the cores, it took 2,705 s | met |
+| CI on a clean clone, two cores | at most 60 minutes | not run since the register. Its characterisation alone is 143.6 CPU-minutes, over 71 minutes on two cores. Before the register, 679 s on ebd0cdf with `taskset -c 6,7` | unmet, listed in `signoff/pending` |
 | transients for each cell and corner | at most 1,600 | 1,457 at the most, for knv_regtmr_1 | met |
-| phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates, 2.8 for knv_maj3_1 and 174.5 for knv_regtmr_1 | over, because a register transient takes 2.1 to 2.7 s against the plan's 1.2 to 1.6 s |
+| phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates, 3.0 for knv_maj3_1 and 143.6 for knv_regtmr_1 | over, because a register transient takes 1.8 to 2.2 s against the plan's 1.2 to 1.6 s |
 | cycle time, `ki` fanout, filter delay, slice bench | | not measured | their rows are in `signoff/pending` |
 
 ## Hold bench
