@@ -522,20 +522,20 @@ proc char::net {port} {
 # One ngspice deck that runs the plans one after another in its .control
 # block. Sources and load are altered for each transient, so the models
 # are read once. Every plan of a deck measures the same output, which takes
-# the plan's load; any other output keeps the smallest load of the grid.
-proc char::deck {title cell corner ports plans} {
+# the plan's load; any other output keeps the smallest load of the grid,
+# or the setup's other_load.
+proc char::deck {title cell corner ports plans {setup {}}} {
     variable generator
     variable rest_step
-    variable loads
     set pins [ncl::pins $cell]
     set measured [lsort -unique [lmap {id plan} $plans {dict get $plan measured}]]
     if {[llength $measured] != 1} {
         error "the plans of one deck measure the outputs [join $measured {, }], not one"
     }
+    lassign [deck_setup $corner $setup] models other_load
     set y [net $measured]
     set lines [list "* $title, written by $generator" \
-        ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
+        {*}$models \
         ".include dut.spice" \
         "* Gear integration keeps the supply current free of the ringing that the trapezoidal rule leaves after each edge." \
         ".options num_threads=1 method=gear" \
@@ -552,7 +552,7 @@ proc char::deck {title cell corner ports plans} {
     foreach output [other_outputs $cell $measured] {
         set node [net $output]
         lappend lines "VLOAD_[string toupper $node] $node load_$node 0" \
-            "CL_[string toupper $node] load_$node 0 [number [expr {[lindex $loads 0] * 1e-12}]]"
+            "CL_[string toupper $node] load_$node 0 [number [expr {$other_load * 1e-12}]]"
         lappend saved v($node) i(vload_$node)
     }
     lappend lines \
@@ -589,6 +589,44 @@ proc char::deck {title cell corner ports plans} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Model lines and the other outputs' load in pF of a deck. A bench's setup
+# may give a header, a file of models, .temp and vdd that replaces the
+# corner's lines, and other_load. An .include line ends at a blank, so a
+# header path with one is refused.
+proc char::deck_setup {corner setup} {
+    variable loads
+    variable number
+    if {[catch {dict size $setup}]} {
+        error "the deck's setup '$setup' is not a dict"
+    }
+    foreach key [dict keys $setup] {
+        if {$key ni {header other_load}} {
+            error "the deck's setup has the key $key, not header or other_load"
+        }
+    }
+
+    set models [list ".lib cornerMOSlv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]"]
+    if {[dict exists $setup header]} {
+        set header [file normalize [dict get $setup header]]
+        if {![file isfile $header]} {
+            error "the header $header does not exist"
+        }
+        if {[regexp {\s} $header]} {
+            error "the header's path '$header' holds a blank"
+        }
+        set models [list ".include $header"]
+    }
+
+    set other_load [lindex $loads 0]
+    if {[dict exists $setup other_load]} {
+        set other_load [dict get $setup other_load]
+        if {![regexp $number $other_load] || $other_load <= 0} {
+            error "the other outputs' load '$other_load' is not a positive number of pF"
+        }
+    }
+    list $models $other_load
 }
 
 # Running
@@ -629,9 +667,14 @@ proc char::output {folder name} {
 }
 
 # Writes the deck, runs it and returns the values of each plan
-proc char::simulate {folder name title cell corner ports plans} {
-    write_text [file join $folder $name.sp] [deck $title $cell $corner $ports $plans]
-    set problem [ngspice $folder $name]
+proc char::simulate {folder name title cell corner ports plans {setup {}}} {
+    write_text [file join $folder $name.sp] [deck $title $cell $corner $ports $plans $setup]
+    results $folder $name [ngspice $folder $name] $plans
+}
+
+# Values of each plan from the output of a run, given why the run failed or
+# an empty string
+proc char::results {folder name problem plans} {
     set errors ""
     set err [file join $folder $name.err]
     if {[file isfile $err]} {

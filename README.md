@@ -44,6 +44,8 @@ The hold bench `bench/hold.sp` is written from the reference model by `tclsh flo
 
 The forced-copy bench `bench/tmr.sp` of knv_regtmr_1 and the description of its trace `bench/tmr.desc` are written by `tclsh bench/tmr_bench.tcl`, and the suite fails while either differs from what it writes. After each run of the deck, signoff runs `bench/tmr_post.tcl`, which gives the trace to the invariant checker and prints the count of broken invariants. The row `tmr_invariants` of `signoff/knevra.toml` holds that count at zero.
 
+The KO load bench `bench/ko_load.tcl` simulates every arc of knv_regtmr_1 into KO again, in four ngspice runs at once: with Q0 and Q1 at 1 fF as in characterisation, with the planned adder's loads on Q0, Q1 and KO, and with every output at 23.4 fF and at 108 fF. It takes each arc's slowest side state at the smallest slew of the grid and compares its delay and transition with the Liberty of the corner, which they must match within 5% or 2 ps. signoff runs it as a command bench at each corner on the extracted netlist, and the row `ko_load` of `signoff/knevra.toml` holds its count of misses at zero. `signoff sim signoff/knevra.toml ko_load --corner typ_1p20V_25C` runs it alone.
+
 The invariant checker `model/invariants.tcl` reads a VCD from Icarus or a table that ngspice writes with `wrdata`, together with a description of the signals, and reports the first violation of hysteresis, completeness of input and mutual exclusion (`tclsh model/invariants.tcl TRACE DESCRIPTION`, non-zero on a violation or an unreadable input). The suite runs it on every gate's walks in Icarus.
 
 The suite runs OpenROAD's `pin_access` on every row cell of `signoff/knevra.toml` alone, on the committed LEF, in R0, MY, MX and R180 with Metal2 to Metal5 as routing layers, and fails on any pin without an access point (`make pin-access` runs the same check). A cell added to the list is tried with no change to the test.
