@@ -191,6 +191,21 @@ brings that test where it is not built yet.
        cases ``lef-pin-metal2-in-keepout-x`` and
        ``lef-pin-metal2-in-keepout-y``.
 
+Faults found in later runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - KO of knv_regtmr_1 was a NOR of the loaded Q0 and Q1, so at the
+       adder's loads it ran up to 25% slower than its Liberty.
+     - KO is the AND of the voters' Z nodes.
+     - The row ``ko_load`` of ``signoff/knevra.toml``.
+
 Cases from the second review of the plan
 ----------------------------------------
 

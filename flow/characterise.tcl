@@ -50,11 +50,9 @@ namespace eval char {
     variable transition_per_ramp 0.01
 
     # A composite cell's outputs come from gates behind its inputs, so their
-    # transition does not follow the input ramp. knv_regtmr_1's KO rises
-    # through the two series PMOS devices of its NOR, and at the slow corner
-    # with 300 fF it was still 10.8 mV short of VDD at the end of the gates'
-    # window, the ramp and 10 ns after the edge, so the window grows twice as
-    # fast with the load.
+    # transition does not follow the input ramp, and they settle later after
+    # the edge than a single gate's output with the same load. The window of
+    # knv_regtmr_1 grows twice as fast with the load as a gate's.
     variable composite_sizing {transition_per_ramp 0 window_per_farad 6e4}
 
     # Windows of the sweep, from the corner points of the same side state

@@ -138,10 +138,10 @@ test ko-load-loads-small {the adder's rails take knv_th23_1's A and knv_th34w2_1
     dict get [ko_load::loads [ko_load::read_liberty $ko_small_path]] adder
 } -result {others 0.0121 ko 0.004}
 
-test ko-load-liberty-typ {KO falls 242.8 ps after D0 rises into 4.05 fF at the typical corner} -body {
+test ko-load-liberty-typ {KO falls 251.2 ps after D0 rises into 4.05 fF at the typical corner} -body {
     set library [ko_load::read_liberty [ko_load::liberty_path typ_1p20V_25C]]
     format %.1f [expr {1e3 * [ko_load::liberty_figure $library [ko_arc D0_KO_fall] delay 0.0186 0.00405137]}]
-} -result 242.8
+} -result 251.2
 
 test ko-load-liberty-small {cell_fall, fall_transition, cell_rise and rise_transition halfway along the loads} -body {
     ko_small_figures [ko_load::read_liberty $ko_small_path]

@@ -189,7 +189,7 @@ The cell has no Metal2 at all. Z is labelled on Metal1.
 
 ## knv_regtmr_1
 
-The triple-redundant dual-rail register bit. Each rail is held by three knv_th22n_1 copies (Q0a, Q0b and Q0c take D0 and KI, Q1a, Q1b and Q1c take D1 and KI, all six take RST), a knv_maj3_1 voter joins each rail's copies into Q0 and Q1, and KO = !(Q0 + Q1) is a NOR drawn in the top cell. The bit is 112 transistors in 78 sites (37.44 µm, 141.52 µm²).
+The triple-redundant dual-rail register bit. Each rail is held by three knv_th22n_1 copies (Q0a, Q0b and Q0c take D0 and KI, Q1a, Q1b and Q1c take D1 and KI, all six take RST), a knv_maj3_1 voter joins each rail's copies into Q0 and Q1, and KO = !(Q0 + Q1) is drawn in the top cell. The bit is 114 transistors in 78 sites (37.44 µm, 141.52 µm²).
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -201,7 +201,15 @@ The triple-redundant dual-rail register bit. Each rail is held by three knv_th22
 
 A copy that is wrong for a whole DATA/NULL cycle is outvoted by the other two, and it is scrubbed when its inputs pass the opposite wavefront. The forced-copy bench `bench/tmr.sp` holds each copy wrong in each of the three ways for each DATA value. Input A of each voter takes copy a, B copy b and C copy c. The environment must hold D0 and D1 NULL while RST is high, as the datasheet of knv_th22n_1 requires of its data inputs.
 
-The subcells stand in one row, in the order Q0a, Q0b, a tap, Q0c, the rail-0 voter, the NOR, then the mirror image of the left half. The taps' centres are at 9.12 µm and 28.32 µm, so every active is at most 9.12 µm from the register's own ties and the bit needs no tap of the block. The NOR's devices are XK_N0 and XK_N1 (sg13_lv_nmos, 0.74 µm) and XK_P0 and XK_P1 (sg13_lv_pmos, 1.12 µm in series).
+KO is not taken from Q0 and Q1. Each voter's inner node Z is !Q, so KO = Z0·Z1, a NAND of the two Z nodes followed by an inverter. A gate on Q0 and Q1 would switch only once their loaded edges crossed its threshold, while a Liberty arc is indexed by the load on its own output alone, so KO's tables would hold only for the light Q loads of characterisation. Taken from Z, KO's delay depends on its own load, and a load on Q0 or Q1 reaches Z only through the gate-drain capacitance of the voter's inverter. The schematic writes the two voters out device by device (`XV0_*`, `XV1_*`), because the completion gate reads their Z nodes, while the layout places them as knv_maj3_1 subcells.
+
+| Part | Devices | Type | W (µm) |
+|---|---|---|---|
+| NAND of Z0 and Z1, pull-down | XK_N0 (Z0) in series with XK_N1 (Z1) | sg13_lv_nmos | 0.74 |
+| NAND, pull-up | XK_P0 (Z0) ‖ XK_P1 (Z1) | sg13_lv_pmos | 0.74 |
+| output inverter | XK_IN, XK_IP | sg13_lv_nmos, sg13_lv_pmos | 0.74, 1.12 |
+
+The subcells stand in one row, in the order Q0a, Q0b, a tap, Q0c, the rail-0 voter, the completion gate, then the mirror image of the left half. The taps' centres are at 9.12 µm and 28.32 µm, so every active is at most 9.12 µm from the register's own ties and the bit needs no tap of the block. The completion gate's columns read Z0, Z1 and the inverter. Z0 reaches its gate on poly under the rail-0 voter's output, and Z1 on Metal3 over the inverter. Q0 and Q1 are the voters' own output strips, at x = 17.28 µm and 20.16 µm, and KO is the inverter's drain strip at x = 19.68 µm.
 
 The wiring runs on Metal3 along the horizontal tracks, with Via1 and Via2 stacks on the subcells' pin intersections and short Metal2 pads only under the stacks.
 
@@ -210,7 +218,7 @@ The wiring runs on Metal3 along the horizontal tracks, with Via1 and Via2 stacks
 | KI | 1.26, the whole width |
 | RST | 1.68, the whole width |
 | D0, D1 | 2.10, one on each half |
-| Q0, Q1 to the NOR | 2.10, in the middle |
+| Z1 to the completion gate | 2.10, in the middle |
 | Q0a, Q1a | 2.94 |
 | Q0b, Q1b | 2.52 |
 | Q0c, Q1c | 3.36 |

@@ -11,8 +11,8 @@ The input capacitance is the mean of the rising and the falling capacitance in t
 |---|---|---|---|---|---|
 | D0 | input | rail 0 of the data from the stage before | 16.25 | 15.87 | 16.65 |
 | D1 | input | rail 1 of the data from the stage before | 16.16 | 15.77 | 16.55 |
-| KI | input | request from the stage after, high for DATA and low for NULL | 35.89 | 34.84 | 36.94 |
-| RST | input | reset to NULL, active high | 26.08 | 25.53 | 26.63 |
+| KI | input | request from the stage after, high for DATA and low for NULL | 35.90 | 34.84 | 36.95 |
+| RST | input | reset to NULL, active high | 25.98 | 25.43 | 26.53 |
 | Q0 | output | voted rail 0 of the data |  |  |  |
 | Q1 | output | voted rail 1 of the data |  |  |  |
 | KO | output | completion, high while Q0 and Q1 are low |  |  |  |
@@ -47,47 +47,47 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | Corner | Edge | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | Q0 rise | 217.9 (KI) | 228.8 (KI) | 279.0 (KI) | 386.6 (KI) |
-| typ_1p20V_25C | Q0 fall | 202.8 (D0) | 210.4 (D0) | 245.6 (D0) | 319.6 (D0) |
-| typ_1p20V_25C | Q1 rise | 217.9 (KI) | 228.9 (KI) | 279.4 (KI) | 387.0 (KI) |
-| typ_1p20V_25C | Q1 fall | 202.9 (D1) | 210.6 (D1) | 245.8 (D1) | 319.7 (D1) |
-| typ_1p20V_25C | KO rise | 243.9 (D0) | 267.8 (D0) | 377.9 (D0) | 614.2 (D0) |
-| typ_1p20V_25C | KO fall | 246.0 (KI) | 255.5 (KI) | 299.3 (KI) | 390.9 (KI) |
-| slow_1p08V_125C | Q0 rise | 346.4 (KI) | 363.4 (KI) | 441.9 (KI) | 613.7 (KI) |
-| slow_1p08V_125C | Q0 fall | 318.0 (D0) | 330.6 (D0) | 388.7 (D0) | 513.0 (D0) |
-| slow_1p08V_125C | Q1 rise | 346.7 (KI) | 363.9 (KI) | 442.7 (KI) | 615.0 (KI) |
-| slow_1p08V_125C | Q1 fall | 318.4 (D1) | 331.0 (D1) | 389.1 (D1) | 513.2 (D1) |
-| slow_1p08V_125C | KO rise | 384.3 (D0) | 421.1 (D0) | 590.2 (D0) | 969.3 (D0) |
-| slow_1p08V_125C | KO fall | 392.5 (KI) | 408.3 (KI) | 480.8 (KI) | 636.7 (KI) |
-| fast_1p32V_m40C | Q0 rise | 144.2 (KI) | 151.2 (KI) | 183.4 (KI) | 252.7 (KI) |
-| fast_1p32V_m40C | Q0 fall | 131.5 (D0) | 136.6 (D0) | 160.3 (D0) | 210.5 (D0) |
-| fast_1p32V_m40C | Q1 rise | 144.0 (KI) | 151.0 (KI) | 183.5 (KI) | 252.8 (KI) |
-| fast_1p32V_m40C | Q1 fall | 131.5 (D1) | 136.6 (D1) | 160.3 (D1) | 210.4 (D1) |
-| fast_1p32V_m40C | KO rise | 157.4 (D0) | 172.5 (D0) | 241.8 (D0) | 394.2 (D0) |
-| fast_1p32V_m40C | KO fall | 162.1 (KI) | 168.5 (KI) | 197.8 (KI) | 259.5 (KI) |
+| typ_1p20V_25C | Q0 rise | 218.3 (KI) | 229.7 (KI) | 282.1 (KI) | 391.0 (KI) |
+| typ_1p20V_25C | Q0 fall | 203.8 (D0) | 212.3 (D0) | 251.6 (D0) | 326.7 (D0) |
+| typ_1p20V_25C | Q1 rise | 222.6 (KI) | 234.4 (KI) | 288.5 (KI) | 397.6 (KI) |
+| typ_1p20V_25C | Q1 fall | 208.4 (D1) | 217.2 (D1) | 257.6 (D1) | 332.7 (D1) |
+| typ_1p20V_25C | KO rise | 252.5 (D1) | 264.5 (D1) | 319.7 (D1) | 434.1 (D1) |
+| typ_1p20V_25C | KO fall | 266.0 (KI) | 276.0 (KI) | 322.0 (KI) | 414.2 (KI) |
+| slow_1p08V_125C | Q0 rise | 347.6 (KI) | 365.4 (KI) | 447.3 (KI) | 617.6 (KI) |
+| slow_1p08V_125C | Q0 fall | 319.6 (D0) | 333.5 (D0) | 397.5 (D0) | 521.7 (D0) |
+| slow_1p08V_125C | Q1 rise | 354.8 (KI) | 373.2 (KI) | 457.8 (KI) | 628.0 (KI) |
+| slow_1p08V_125C | Q1 fall | 327.0 (D1) | 341.3 (D1) | 407.1 (D1) | 531.4 (D1) |
+| slow_1p08V_125C | KO rise | 398.9 (D1) | 417.6 (D1) | 503.5 (D1) | 689.5 (D1) |
+| slow_1p08V_125C | KO fall | 423.4 (KI) | 439.9 (KI) | 515.5 (KI) | 669.8 (KI) |
+| fast_1p32V_m40C | Q0 rise | 144.5 (KI) | 151.9 (KI) | 186.0 (KI) | 255.5 (KI) |
+| fast_1p32V_m40C | Q0 fall | 131.8 (D0) | 137.5 (D0) | 163.9 (D0) | 214.2 (D0) |
+| fast_1p32V_m40C | Q1 rise | 147.1 (KI) | 154.7 (KI) | 190.0 (KI) | 259.3 (KI) |
+| fast_1p32V_m40C | Q1 fall | 134.7 (D1) | 140.6 (D1) | 167.7 (D1) | 218.1 (D1) |
+| fast_1p32V_m40C | KO rise | 163.8 (D1) | 171.5 (D1) | 207.3 (D1) | 280.2 (D1) |
+| fast_1p32V_m40C | KO fall | 175.6 (KI) | 182.3 (KI) | 213.1 (KI) | 274.7 (KI) |
 
 ### Transition (ps)
 
 | Corner | Edge | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | Q0 rise | 28.3 (KI) | 43.7 (KI) | 114.8 (KI) | 270.8 (KI) |
-| typ_1p20V_25C | Q0 fall | 20.7 (KI) | 30.1 (KI) | 73.5 (D0) | 173.6 (KI) |
-| typ_1p20V_25C | Q1 rise | 29.5 (KI) | 45.1 (KI) | 117.1 (KI) | 272.2 (KI) |
-| typ_1p20V_25C | Q1 fall | 19.8 (D1) | 29.3 (D1) | 73.0 (D1) | 173.7 (KI) |
-| typ_1p20V_25C | KO rise | 28.5 (D1) | 60.5 (D1) | 207.7 (D0) | 539.9 (KI) |
-| typ_1p20V_25C | KO fall | 17.4 (D0) | 28.8 (KI) | 81.5 (KI) | 204.2 (KI) |
-| slow_1p08V_125C | Q0 rise | 43.3 (KI) | 67.1 (D0) | 176.4 (D0) | 418.7 (KI) |
-| slow_1p08V_125C | Q0 fall | 33.0 (D0) | 48.7 (KI) | 120.8 (KI) | 286.1 (KI) |
-| slow_1p08V_125C | Q1 rise | 44.7 (KI) | 68.9 (KI) | 179.9 (KI) | 420.8 (D1) |
-| slow_1p08V_125C | Q1 fall | 31.8 (D1) | 47.6 (KI) | 120.0 (KI) | 286.6 (KI) |
-| slow_1p08V_125C | KO rise | 44.6 (D1) | 94.3 (D1) | 322.8 (D1) | 838.4 (D1) |
-| slow_1p08V_125C | KO fall | 27.9 (KI) | 46.9 (D0) | 134.6 (D0) | 338.4 (D0) |
-| fast_1p32V_m40C | Q0 rise | 19.0 (KI) | 28.9 (D0) | 74.3 (D0) | 174.1 (D0) |
-| fast_1p32V_m40C | Q0 fall | 14.4 (D0) | 20.9 (D0) | 50.8 (D0) | 119.6 (KI) |
-| fast_1p32V_m40C | Q1 rise | 19.9 (KI) | 29.9 (KI) | 75.6 (D1) | 174.8 (KI) |
-| fast_1p32V_m40C | Q1 fall | 13.7 (KI) | 20.2 (KI) | 50.4 (KI) | 119.9 (D1) |
-| fast_1p32V_m40C | KO rise | 18.4 (D1) | 38.7 (D1) | 132.3 (D0) | 343.8 (D0) |
-| fast_1p32V_m40C | KO fall | 11.9 (KI) | 19.8 (KI) | 55.9 (D0) | 139.8 (KI) |
+| typ_1p20V_25C | Q0 rise | 19.1 (KI) | 33.6 (KI) | 100.7 (KI) | 255.8 (KI) |
+| typ_1p20V_25C | Q0 fall | 15.3 (KI) | 24.7 (KI) | 68.0 (D0) | 165.0 (KI) |
+| typ_1p20V_25C | Q1 rise | 20.2 (KI) | 35.1 (KI) | 103.4 (D1) | 256.9 (D1) |
+| typ_1p20V_25C | Q1 fall | 16.8 (KI) | 26.3 (KI) | 69.7 (D1) | 165.8 (D1) |
+| typ_1p20V_25C | KO rise | 18.4 (D0) | 33.8 (D0) | 104.6 (D0) | 270.0 (KI) |
+| typ_1p20V_25C | KO fall | 16.6 (KI) | 28.0 (KI) | 80.3 (KI) | 202.5 (KI) |
+| slow_1p08V_125C | Q0 rise | 30.1 (KI) | 52.7 (KI) | 156.4 (KI) | 396.5 (KI) |
+| slow_1p08V_125C | Q0 fall | 24.7 (KI) | 40.3 (D0) | 111.7 (D0) | 272.6 (KI) |
+| slow_1p08V_125C | Q1 rise | 31.9 (KI) | 54.9 (KI) | 160.9 (KI) | 398.0 (KI) |
+| slow_1p08V_125C | Q1 fall | 27.0 (D1) | 42.7 (D1) | 114.6 (D1) | 273.7 (D1) |
+| slow_1p08V_125C | KO rise | 29.0 (D0) | 52.8 (D0) | 162.4 (KI) | 417.8 (D0) |
+| slow_1p08V_125C | KO fall | 26.6 (D1) | 45.5 (KI) | 132.6 (KI) | 335.9 (D1) |
+| fast_1p32V_m40C | Q0 rise | 12.8 (D0) | 22.1 (D0) | 64.8 (D0) | 163.9 (D0) |
+| fast_1p32V_m40C | Q0 fall | 10.2 (KI) | 16.7 (KI) | 46.4 (KI) | 113.2 (KI) |
+| fast_1p32V_m40C | Q1 rise | 13.6 (KI) | 23.0 (D1) | 66.6 (D1) | 164.5 (KI) |
+| fast_1p32V_m40C | Q1 fall | 11.2 (D1) | 17.7 (D1) | 47.5 (KI) | 113.7 (KI) |
+| fast_1p32V_m40C | KO rise | 12.5 (D0) | 22.3 (D0) | 67.3 (D0) | 173.2 (KI) |
+| fast_1p32V_m40C | KO fall | 11.2 (D1) | 19.0 (D1) | 54.7 (D1) | 138.4 (D1) |
 
 ## Energy
 
@@ -95,9 +95,9 @@ Internal energy of one output edge, in fJ, at an input slew of 18.6 ps and a loa
 
 | Corner | Q0 rise | Q0 fall | Q1 rise | Q1 fall | KO rise | KO fall |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 43.62 (D0) | 84.16 (KI) | 43.35 (D1) | 82.76 (KI) | 84.20 (KI) | 43.59 (D0) |
-| slow_1p08V_125C | 35.53 (D0) | 66.80 (KI) | 35.26 (D1) | 65.75 (KI) | 66.80 (KI) | 35.51 (D0) |
-| fast_1p32V_m40C | 52.75 (D0) | 104.30 (KI) | 52.47 (D1) | 102.53 (KI) | 104.36 (KI) | 52.70 (D0) |
+| typ_1p20V_25C | 45.75 (D0) | 86.23 (KI) | 46.98 (D1) | 88.64 (KI) | 88.61 (KI) | 46.94 (D1) |
+| slow_1p08V_125C | 37.20 (D0) | 68.52 (KI) | 38.23 (D1) | 70.41 (KI) | 70.40 (KI) | 38.20 (D1) |
+| fast_1p32V_m40C | 55.44 (D0) | 106.83 (KI) | 56.88 (D1) | 109.84 (KI) | 109.81 (KI) | 56.84 (D1) |
 
 ## Leakage
 
@@ -105,9 +105,9 @@ Leakage in pW over the stable states of the cell, with the state of the least an
 
 | Corner | Mean | Least | Greatest |
 |---|---|---|---|
-| typ_1p20V_25C | 1415.6 | 1167.8 (!D0&!D1&KI&RST&!Q0&!Q1) | 1613.7 (!D0&!D1&KI&!RST&!Q0&Q1) |
-| slow_1p08V_125C | 6043.7 | 3499.8 (!D0&!D1&!KI&RST&!Q0&!Q1) | 8217.5 (D0&!D1&!KI&!RST&Q0&!Q1) |
-| fast_1p32V_m40C | 3358.9 | 2435.0 (!D0&D1&KI&RST&!Q0&!Q1) | 4121.3 (!D0&!D1&!KI&!RST&!Q0&!Q1) |
+| typ_1p20V_25C | 1484.8 | 1256.4 (!D0&!D1&KI&RST&!Q0&!Q1) | 1699.6 (!D0&!D1&!KI&!RST&!Q0&!Q1) |
+| slow_1p08V_125C | 6372.9 | 3998.2 (!D0&!D1&!KI&RST&!Q0&!Q1) | 8200.0 (D0&!D1&!KI&!RST&Q0&!Q1) |
+| fast_1p32V_m40C | 3527.6 | 2658.8 (!D0&D1&KI&RST&!Q0&!Q1) | 4345.2 (!D0&!D1&!KI&!RST&!Q0&!Q1) |
 
 ## Reset
 
@@ -123,47 +123,47 @@ Delays and transitions from RST at an input slew of 18.6 ps, each in the slowest
 
 | Corner | Edges | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | RST rise, Q0 fall | 124.6 | 132.4 | 168.1 | 243.0 |
-| typ_1p20V_25C | RST rise, Q1 fall | 124.9 | 132.7 | 168.5 | 243.3 |
-| typ_1p20V_25C | RST rise, KO rise | 165.9 | 189.4 | 297.4 | 537.5 |
-| typ_1p20V_25C | RST fall, Q0 rise | 161.1 | 172.0 | 222.2 | 331.0 |
-| typ_1p20V_25C | RST fall, Q1 rise | 161.1 | 172.1 | 222.6 | 331.4 |
-| typ_1p20V_25C | RST fall, KO fall | 189.2 | 198.7 | 242.5 | 333.9 |
-| slow_1p08V_125C | RST rise, Q0 fall | 199.1 | 211.9 | 270.7 | 394.8 |
-| slow_1p08V_125C | RST rise, Q1 fall | 199.8 | 212.6 | 271.5 | 395.4 |
-| slow_1p08V_125C | RST rise, KO rise | 265.7 | 302.4 | 471.6 | 858.2 |
-| slow_1p08V_125C | RST fall, Q0 rise | 252.6 | 269.6 | 348.0 | 518.6 |
-| slow_1p08V_125C | RST fall, Q1 rise | 253.0 | 270.1 | 349.0 | 519.6 |
-| slow_1p08V_125C | RST fall, KO fall | 298.7 | 314.5 | 387.1 | 541.2 |
-| fast_1p32V_m40C | RST rise, Q0 fall | 84.2 | 89.4 | 113.5 | 163.6 |
-| fast_1p32V_m40C | RST rise, Q1 fall | 84.2 | 89.5 | 113.6 | 163.6 |
-| fast_1p32V_m40C | RST rise, KO rise | 110.2 | 125.1 | 193.4 | 344.4 |
-| fast_1p32V_m40C | RST fall, Q0 rise | 104.8 | 111.8 | 144.1 | 212.8 |
-| fast_1p32V_m40C | RST fall, Q1 rise | 104.6 | 111.6 | 144.1 | 213.0 |
-| fast_1p32V_m40C | RST fall, KO fall | 122.7 | 129.1 | 158.4 | 219.4 |
+| typ_1p20V_25C | RST rise, Q0 fall | 126.3 | 135.0 | 175.0 | 250.2 |
+| typ_1p20V_25C | RST rise, Q1 fall | 131.4 | 140.4 | 181.6 | 256.7 |
+| typ_1p20V_25C | RST rise, KO rise | 176.0 | 188.0 | 243.1 | 358.9 |
+| typ_1p20V_25C | RST fall, Q0 rise | 161.6 | 172.9 | 225.3 | 333.3 |
+| typ_1p20V_25C | RST fall, Q1 rise | 165.8 | 177.6 | 231.7 | 339.5 |
+| typ_1p20V_25C | RST fall, KO fall | 209.2 | 219.2 | 265.1 | 357.4 |
+| slow_1p08V_125C | RST rise, Q0 fall | 201.8 | 215.9 | 280.9 | 405.8 |
+| slow_1p08V_125C | RST rise, Q1 fall | 210.2 | 224.7 | 291.6 | 416.5 |
+| slow_1p08V_125C | RST rise, KO rise | 282.7 | 301.4 | 387.4 | 567.4 |
+| slow_1p08V_125C | RST fall, Q0 rise | 253.8 | 271.7 | 353.6 | 525.6 |
+| slow_1p08V_125C | RST fall, Q1 rise | 261.0 | 279.4 | 364.0 | 535.6 |
+| slow_1p08V_125C | RST fall, KO fall | 329.6 | 346.1 | 421.7 | 574.9 |
+| fast_1p32V_m40C | RST rise, Q0 fall | 85.0 | 90.8 | 117.7 | 168.1 |
+| fast_1p32V_m40C | RST rise, Q1 fall | 88.2 | 94.2 | 121.9 | 172.1 |
+| fast_1p32V_m40C | RST rise, KO rise | 117.5 | 125.2 | 160.9 | 235.4 |
+| fast_1p32V_m40C | RST fall, Q0 rise | 105.1 | 112.5 | 146.6 | 215.4 |
+| fast_1p32V_m40C | RST fall, Q1 rise | 107.7 | 115.3 | 150.5 | 219.4 |
+| fast_1p32V_m40C | RST fall, KO fall | 136.2 | 142.9 | 173.7 | 235.8 |
 
 ### Reset transition (ps)
 
 | Corner | Edges | 1 fF | 5 fF | 23.4 fF | 64.8 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | RST rise, Q0 fall | 21.4 | 30.8 | 74.1 | 173.9 |
-| typ_1p20V_25C | RST rise, Q1 fall | 20.5 | 30.0 | 73.6 | 174.1 |
-| typ_1p20V_25C | RST rise, KO rise | 28.3 | 60.3 | 207.6 | 539.8 |
-| typ_1p20V_25C | RST fall, Q0 rise | 28.3 | 43.7 | 114.8 | 270.9 |
-| typ_1p20V_25C | RST fall, Q1 rise | 29.5 | 45.1 | 117.1 | 272.2 |
-| typ_1p20V_25C | RST fall, KO fall | 17.4 | 28.8 | 81.6 | 204.0 |
-| slow_1p08V_125C | RST rise, Q0 fall | 34.2 | 49.8 | 121.5 | 286.6 |
-| slow_1p08V_125C | RST rise, Q1 fall | 33.0 | 48.7 | 120.8 | 286.9 |
-| slow_1p08V_125C | RST rise, KO rise | 44.4 | 94.1 | 322.8 | 837.4 |
-| slow_1p08V_125C | RST fall, Q0 rise | 43.3 | 67.1 | 176.3 | 418.7 |
-| slow_1p08V_125C | RST fall, Q1 rise | 44.7 | 68.9 | 179.9 | 420.8 |
-| slow_1p08V_125C | RST fall, KO fall | 27.9 | 46.9 | 134.6 | 338.4 |
-| fast_1p32V_m40C | RST rise, Q0 fall | 15.0 | 21.5 | 51.2 | 119.8 |
-| fast_1p32V_m40C | RST rise, Q1 fall | 14.2 | 20.8 | 50.9 | 120.0 |
-| fast_1p32V_m40C | RST rise, KO rise | 18.2 | 38.6 | 132.3 | 343.8 |
-| fast_1p32V_m40C | RST fall, Q0 rise | 19.0 | 28.9 | 74.3 | 174.0 |
-| fast_1p32V_m40C | RST fall, Q1 rise | 19.9 | 29.9 | 75.6 | 174.7 |
-| fast_1p32V_m40C | RST fall, KO fall | 11.9 | 19.8 | 55.8 | 139.9 |
+| typ_1p20V_25C | RST rise, Q0 fall | 16.1 | 25.5 | 68.7 | 165.4 |
+| typ_1p20V_25C | RST rise, Q1 fall | 17.7 | 27.1 | 70.4 | 165.9 |
+| typ_1p20V_25C | RST rise, KO rise | 18.2 | 33.6 | 104.6 | 270.0 |
+| typ_1p20V_25C | RST fall, Q0 rise | 19.1 | 33.6 | 100.7 | 255.8 |
+| typ_1p20V_25C | RST fall, Q1 rise | 20.2 | 35.1 | 103.4 | 256.7 |
+| typ_1p20V_25C | RST fall, KO fall | 16.6 | 28.0 | 80.2 | 202.6 |
+| slow_1p08V_125C | RST rise, Q0 fall | 26.1 | 41.5 | 112.7 | 273.0 |
+| slow_1p08V_125C | RST rise, Q1 fall | 28.5 | 44.0 | 115.5 | 274.0 |
+| slow_1p08V_125C | RST rise, KO rise | 28.7 | 52.5 | 162.3 | 417.9 |
+| slow_1p08V_125C | RST fall, Q0 rise | 30.1 | 52.7 | 156.4 | 396.1 |
+| slow_1p08V_125C | RST fall, Q1 rise | 31.9 | 54.9 | 160.8 | 397.7 |
+| slow_1p08V_125C | RST fall, KO fall | 26.6 | 45.6 | 132.6 | 335.7 |
+| fast_1p32V_m40C | RST rise, Q0 fall | 10.8 | 17.3 | 46.9 | 113.4 |
+| fast_1p32V_m40C | RST rise, Q1 fall | 11.9 | 18.4 | 48.0 | 113.9 |
+| fast_1p32V_m40C | RST rise, KO rise | 12.4 | 22.2 | 67.3 | 173.1 |
+| fast_1p32V_m40C | RST fall, Q0 rise | 12.8 | 22.1 | 64.8 | 164.1 |
+| fast_1p32V_m40C | RST fall, Q1 rise | 13.6 | 23.0 | 66.6 | 164.6 |
+| fast_1p32V_m40C | RST fall, KO fall | 11.2 | 19.0 | 54.6 | 138.4 |
 
 ### Reset energy (fJ)
 
@@ -171,6 +171,6 @@ Internal energy of the output edges that RST makes, in fJ, at an input slew of 1
 
 | Corner | RST rise, Q0 fall | RST rise, Q1 fall | RST rise, KO rise | RST fall, Q0 rise | RST fall, Q1 rise | RST fall, KO fall |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 59.06 | 57.66 | 60.49 | 55.63 | 55.38 | 55.60 |
-| slow_1p08V_125C | 47.13 | 46.08 | 48.20 | 44.16 | 43.90 | 44.14 |
-| fast_1p32V_m40C | 72.45 | 70.69 | 74.28 | 68.88 | 68.63 | 68.81 |
+| typ_1p20V_25C | 54.36 | 57.42 | 57.39 | 58.42 | 59.64 | 59.60 |
+| slow_1p08V_125C | 43.76 | 46.18 | 46.15 | 46.35 | 47.39 | 47.36 |
+| fast_1p32V_m40C | 66.19 | 69.97 | 69.92 | 72.37 | 73.79 | 73.73 |
