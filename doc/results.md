@@ -13,13 +13,13 @@ knv_th23_1, knv_th22_1, knv_th22n_1, knv_th34w2_1, the voter knv_maj3_1 and the 
 | knv_th22n_1 | 6 | 3 and 5 | 392 | 408 |
 | knv_th34w2_1 | 8 | 12 and 4 | 784 | 500, and 501 at the fast corner |
 | knv_maj3_1 | 6 | 6 and 6 | 588 | 422, and 377 at the slow corner |
-| knv_regtmr_1 | 20 | 16 and 16 | 1,568 | 1,457 |
+| knv_regtmr_1 | 20 | 16 and 16 | 1,568 | 1,457, and 1,052 at the slow corner |
 
 The static run of input capacitance and leakage takes 10, 17, 16 and 31 transients for the four gates in that order, and 24 for the register. The register's 20 arcs are keyed by the output they move (D0 to Q0, KI to KO and so on), and each is measured on its own output with the grid's load while the other outputs carry 1 fF.
 
 Two arcs swept more than one side state at every corner. RST rising, which clears Y of knv_th22n_1 from three states, takes 147 transients, because the slowest state is not the same at all four corner points. D completing B, C and D of knv_th34w2_1 takes 98, for two side states. Every other arc agreed at its corner points. At the fast corner, one leakage state of knv_th34w2_1 still moved by more than 1% at the end of the 100 µs rest and was run once more with a 1 ms rest, which gives the one extra transient.
 
-The register sweeps every side state of RST falling to Q0 and to Q1 (three each) and of RST rising to KO (six) at every corner. Those states differ only in D and KI while RST clears the copies, so their delays agree within noise and the slowest changes between corner points. knv_maj3_1 sweeps both side states of A rising and A falling at the typical and fast corners, and of A falling at the slow corner, because the two states (B or C asserted) time alike.
+At the typical and fast corners the register sweeps every side state of RST falling to Q0 and to Q1 (three each) and of RST rising to KO (six). Those states differ only in D and KI while RST clears the copies, so their delays agree within noise and the slowest changes between corner points. At the slow corner the corner points agreed on the slowest state of those three arcs, which took 57, 57 and 69 transients. knv_maj3_1 sweeps both side states of A rising and A falling at the typical and fast corners, and of A falling at the slow corner, because the two states (B or C asserted) time alike.
 | Cell | typ_1p20V_25C, runs / wall (s) | slow_1p08V_125C, runs / wall (s) | fast_1p32V_m40C, runs / wall (s) |
 |---|---|---|---|
 | knv_th22_1 | 30.1 / 10.2 | 25.4 / 10.4 | 32.1 / 11.5 |
@@ -29,14 +29,14 @@ The register sweeps every side state of RST falling to Q0 and to Q1 (three each)
 
 The runs add up to 930.6 s, 15.5 CPU-minutes for the four gates at three corners. A transient takes 0.1 to 0.3 s, including the 100 µs rest before each edge, which runs with long time steps.
 
-The voter and the register were characterised in `.ci/run` on a clean clone of commit 39155d1, with nothing else running on the eight cores.
+The voter and the register were characterised in `.ci/run` on a clean clone of commit 37842eb, with nothing else running on the eight cores.
 
 | Cell | typ_1p20V_25C, runs / wall (s) | slow_1p08V_125C, runs / wall (s) | fast_1p32V_m40C, runs / wall (s) |
 |---|---|---|---|
-| knv_maj3_1 | 59.2 / 15.2 | 48.0 / 12.3 | 70.7 / 20.3 |
-| knv_regtmr_1 | 2,762.9 / 745.8 | 2,672.4 / 821.7 | 3,181.4 / 784.7 |
+| knv_maj3_1 | 62.2 / 15.4 | 49.0 / 14.7 | 72.8 / 20.1 |
+| knv_regtmr_1 | 3,487.8 / 958.9 | 2,277.9 / 623.3 | 3,626.5 / 983.0 |
 
-The register takes 143.6 CPU-minutes at three corners, 1.8 to 2.2 s a transient, against 45 to 60 CPU-minutes in the plan. Its RST arcs that sweep three side states take 147 transients and 258 to 357 s each, and RST rising to KO takes 294 transients and 436 to 565 s, the longest single target. In `.ci/run` on 3475e07, with other ngspice runs sharing the cores, the same targets took 3,430, 3,044 and 3,999 s.
+The register takes 156.5 CPU-minutes at three corners, 2.2 to 2.5 s a transient, against 45 to 60 CPU-minutes in the plan. Its RST arcs that sweep three side states take 147 transients and 322 to 363 s each, and RST rising to KO takes 294 transients and 598 to 725 s, the longest single target.
 
 The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps and 300 fF, the two side states of A rising differ by 2% (919.7 ps and 939.6 ps at the typical corner, in the run on commit 051661f), so an ordering that flips between corner points would be found there, but one that flips only inside the grid would not.
 
@@ -44,10 +44,10 @@ The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps 
 
 | Item | Budget | Measured | State |
 |---|---|---|---|
-| CI on a clean clone, eight cores | at most 45 minutes | 2,212 s (2 s of tool checks, 2,210 s of `make test`), in `.ci/run` on a clean clone of 39155d1 with nothing else running. Of that, each corner of the register's characterisation ran 746 to 822 s from its first start to its last end, and the faults of sign-off 391 s. On 3475e07, with other ngspice runs sharing the cores, it took 2,705 s | met |
-| CI on a clean clone, two cores | at most 60 minutes | not run since the register. Its characterisation alone is 143.6 CPU-minutes, over 71 minutes on two cores. Before the register, 679 s on ebd0cdf with `taskset -c 6,7` | unmet, listed in `signoff/pending` |
+| CI on a clean clone, eight cores | at most 45 minutes | 2,676 s (2 s of tool checks, 2,674 s of `make test`), in `.ci/run` on a clean clone of 37842eb with nothing else running, 24 s inside the budget. Of that, each corner of the register's characterisation ran 623 to 983 s from its first start to its last end, and the faults of sign-off 475 s | met |
+| CI on a clean clone, two cores | at most 60 minutes | not run since the register. Its characterisation alone is 156.5 CPU-minutes, over 78 minutes on two cores. Before the register, 679 s on ebd0cdf with `taskset -c 6,7` | unmet, listed in `signoff/pending` |
 | transients for each cell and corner | at most 1,600 | 1,457 at the most, for knv_regtmr_1 | met |
-| phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates, 3.0 for knv_maj3_1 and 143.6 for knv_regtmr_1 | over, because a register transient takes 1.8 to 2.2 s against the plan's 1.2 to 1.6 s |
+| phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates, 3.1 for knv_maj3_1 and 156.5 for knv_regtmr_1 | over, because a register transient takes 2.2 to 2.5 s against the plan's 1.2 to 1.6 s |
 | cycle time, `ki` fanout, filter delay, slice bench | | not measured | their rows are in `signoff/pending` |
 
 ## Hold bench
@@ -73,7 +73,7 @@ Every gate keeps Z within 5% of its rail (54 mV at the slow corner). In the same
 
 ## Register bit under a forced copy
 
-`bench/tmr.sp` holds 18 knv_regtmr_1 registers, one for each case, on the extracted netlist. Each register runs in a handshake with an environment that answers KO and Q after 0.5 ns, and one copy is forced through 20 mS to its wrong level from 6 ns to 13.6 ns, which spans more than three DATA/NULL cycles at the slow corner. The run checks one cycle before the force, one during it and one after it. The figures below come from the sign-off run of `.ci/run` on commit 3475e07.
+`bench/tmr.sp` holds 18 knv_regtmr_1 registers, one for each case, on the extracted netlist. Each register runs in a handshake with an environment that answers KO and Q after 0.5 ns, and one copy is forced through 20 mS to its wrong level from 6 ns to 13.6 ns, which spans more than three DATA/NULL cycles at the slow corner. The run checks one cycle before the force, one during it and one after it. The figures below come from the sign-off run of `.ci/run` on commit 37842eb.
 
 | Corner | Cases | Unmasked | Broken invariants at the ports |
 |---|---|---|---|
@@ -83,9 +83,19 @@ Every gate keeps Z within 5% of its rail (54 mV at the slow corner). In the same
 
 In the same run both planted faults were caught at every corner. With input A of the rail-0 voter tied low (`regtmr_voter_cut_low`) the voter is AND(Q0b, Q0c), so forcing either of them low stops DATA0 (cases b0_low and c0_low, 2 unmasked). With it tied high (`regtmr_voter_cut_high`) the voter is OR(Q0b, Q0c), so holding either of them high through NULL stalls the handshake (b0_high and c0_high) and forcing either high during DATA1 asserts Q0 beside Q1 (b1_other and c1_other), 4 unmasked.
 
-The environment and the cycle were checked by hand on case a0_low at the slow corner, in a run of the deck on the extracted register made while the bench was written (`signoff sim`). Each environment delay came out between 0.4996 ns and 0.5004 ns. The register took 347.5 ps from D0 rising to Q0 rising, 75.9 ps from Q0 to KO falling, 314.3 ps from D0 falling to Q0 falling and 108.3 ps from Q0 to KO rising. With the two environment delays that is 1.8456 ns, and the run measured 1.8456 ns from one rise of D0 to the next. The forced net sat at 4.695 mV while the copy drove 93.90 µA into the 20 mS, which is the same 4.695 mV.
+The environment and the cycle were checked by hand on case a0_low at the slow corner, in a run of `signoff sim signoff/knevra.toml tmr --corner slow_1p08V_125C` on the extracted register of commit 37842eb, with the crossings read from its trace at VDD/2. The 42 environment delays of that register came out between 0.4994 ns and 0.5006 ns. In the first cycle after reset the register took 348.8 ps from D0 rising to Q0 rising and 403.0 ps from D0 rising to KO falling. KI fell 55.0 ps before D0, so D0 ended the DATA wavefront, and the register took 316.2 ps from D0 falling to Q0 falling and 381.9 ps from D0 falling to KO rising. KO follows D0 through the voters' inner nodes, not through Q0, so the cycle is the two KO delays and the two environment delays, 403.0 + 500.4 + 381.9 + 499.8 = 1,785.1 ps, and the run measured 1.7851 ns from one rise of D0 to the next. The forced net sat at 5.834 mV while the copy drove 116.67 µA into the 20 mS, which is the same 5.834 mV. The schematic with a copy forced took at most 1.990 ns a cycle at the slow corner, in a run with `--schematic`, so the bench's parts of 2.5 ns are 1.26 times its slowest cycle.
 
-One deck holds about 2,000 extracted transistors and simulates 21.2 ns with a 10 ps step. In the runs made while the bench was written it took 178 to 207 s of ngspice a corner.
+One deck holds 2,052 extracted transistors and simulates 21.2 ns with a 10 ps step. In the sign-off run of the same `.ci/run` each corner's deck took 262 to 312 s from its start to its end, with other checks sharing the cores.
+
+## KO of the register under load
+
+`bench/ko_load.tcl` simulates the eight arcs of knv_regtmr_1 into KO again on the netlist of `signoff extract`, at the grid's first slew of 18.6 ps and in every side state, and compares the slowest side state's delay and transition with the Liberty at the same KO load. Its four conditions are Q0 and Q1 at 1 fF as in characterisation; the adder's loads, one knv_th23_1 A and one knv_th34w2_1 B input on each of Q0 and Q1 (12.13, 11.70 and 12.57 fF at the typical, slow and fast corners) and one knv_th22_1 A input on KO (4.05, 3.92 and 4.18 fF); and every output at 23.4 fF and at 108 fF. The figures come from `signoff sim signoff/knevra.toml ko_load`, one corner at a time, on commit 37842eb. The sign-off run of `.ci/run` on the same commit met the row at every corner.
+
+| Corner | Misses of 64 | D0 rising to KO falling, adder's loads (ps) | The same, every output at 108 fF (ps) | Largest difference of a delay | Largest difference of a transition |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 0 | 251.4 (table 251.2) | 484.1 (table 486.8) | 1.3%, KI to KO falling at 108 fF | 2.9% (0.9 ps) |
+| slow_1p08V_125C | 0 | 400.2 (table 400.3) | 786.0 (table 794.7) | 1.5%, D0 to KO rising at 108 fF | 2.8% (1.3 ps) |
+| fast_1p32V_m40C | 0 | 166.2 (table 166.2) | 321.1 (table 323.7) | 1.1%, RST to KO rising at 1 fF | 2.6% (0.6 ps) |
 
 ## Falling edge after a rest
 
@@ -133,4 +143,4 @@ The new Metal1 and the moved strap change the extracted cells a little. The figu
 
 No delay or transition in the datasheets of the two cells moved by more than 0.4 ps. knv_th34w2_1 rises in 188.9 ps at the typical corner with 18.6 ps and 5 fF, 0.1 ps slower than before, and falls in 222.4 ps as before.
 
-knv_maj3_1 and knv_regtmr_1 reach every pin in the four orientations as well, 16 and 28 pins, in the suite's `pin-access-committed` in `.ci/run` on commit 3475e07. The register's first LEF carried the Metal3 runs of KI, RST, D0, D1, Q0 and Q1 as pin shapes, because Magic writes every shape of a pin's net as the pin. On that LEF `pin_access` took 10 min 29 s of CPU on the register alone, in a run made while the register was drawn. With the pins' Metal3 written as OBS, a run of `flow/pin_access.tcl` on the register and the voter together took 25 s, and every pin still had an access point.
+knv_maj3_1 and knv_regtmr_1 reach every pin in the four orientations as well, 16 and 28 pins, in the suite's `pin-access-committed` in `.ci/run` on commit 37842eb. The register's first LEF carried the Metal3 runs of KI, RST, D0, D1, Q0 and Q1 as pin shapes, because Magic writes every shape of a pin's net as the pin. On that LEF `pin_access` took 10 min 29 s of CPU on the register alone, in a run made while the register was drawn. With the pins' Metal3 written as OBS, a run of `flow/pin_access.tcl` on the register and the voter together took 25 s, and every pin still had an access point.
