@@ -138,39 +138,18 @@ proc ko_load::loads {library} {
     return $loads
 }
 
-# The timing group under the output for the arc's pin and output edge. Only
-# combinational groups count, and one whose sense contradicts the model's
-# describes another arc.
-proc ko_load::timing_group {library arc table} {
+# The timing group of the arc's output and pin. One whose sense contradicts
+# the model's describes another arc.
+proc ko_load::timing_group {library arc} {
     variable cell
     set output [dict get $arc related_output]
     set pin [dict get $arc pin]
-    set edge [dict get $arc output_edge]
-    set found {}
-    foreach group [libreader::groups [libreader::group [libreader::cell $library $cell] pin $output] timing] {
-        if {$pin ni [regexp -all -inline {\S+} [libreader::attribute $group related_pin]]} {
-            continue
-        }
-        set type combinational
-        if {[libreader::has $group timing_type]} {
-            set type [libreader::attribute $group timing_type]
-        }
-        if {$type ni [list combinational combinational_$edge]} {
-            continue
-        }
-        if {![llength [libreader::groups $group $table]]} {
-            continue
-        }
-        set sense [libreader::attribute $group timing_sense]
-        if {$sense ne "non_unate" && $sense ne [dict get $arc sense]} {
-            error "$cell: the $table of $output from $pin is $sense, and the model's arc [dict get $arc sense]"
-        }
-        lappend found $group
+    set group [libreader::related [libreader::cell $library $cell] $output timing $pin]
+    set sense [libreader::attribute $group timing_sense]
+    if {$sense ne "non_unate" && $sense ne [dict get $arc sense]} {
+        error "$cell: the timing of $output from $pin is $sense, and the model's arc [dict get $arc sense]"
     }
-    if {[llength $found] != 1} {
-        error "$cell has [llength $found] combinational timing groups of $output from $pin with $table, not one"
-    }
-    lindex $found 0
+    return $group
 }
 
 # Delay or transition of an arc in ns at a slew in ns and a load in pF. The
@@ -178,7 +157,7 @@ proc ko_load::timing_group {library arc table} {
 proc ko_load::liberty_figure {library arc figure slew load} {
     set edge [dict get $arc output_edge]
     set table [expr {$figure eq "delay" ? "cell_$edge" : "${edge}_transition"}]
-    set group [libreader::group [timing_group $library $arc $table] $table]
+    set group [libreader::group [timing_group $library $arc] $table]
     set template [lindex [dict get $group args] 0]
     set variables [lmap key {variable_1 variable_2} {
         libreader::attribute [libreader::group $library lu_table_template $template] $key
@@ -290,19 +269,6 @@ proc ko_load::plans {corner arcs load} {
     return $plans
 }
 
-# Starts ngspice on NAME.sp in the folder and returns its channel
-proc ko_load::start {folder name} {
-    spice::run $folder open |[list ngspice -b $name.sp > $name.log 2> $name.err] w
-}
-
-# Waits for ngspice, and returns why it failed or an empty string
-proc ko_load::finish {channel} {
-    if {[catch {close $channel} message options]} {
-        return [spice::failure $message $options]
-    }
-    return ""
-}
-
 # Figures of each arc's side states from a run, in the order of the sides
 proc ko_load::collect {folder name problem plans arcs} {
     set values [char::results $folder $name $problem $plans]
@@ -342,7 +308,7 @@ proc ko_load::run {base netlist header corner loads arcs} {
             spice::prepare $folder $netlist
             char::write_text [file join $folder $condition.sp] \
                 [char::deck "$cell KO load, $condition" $cell $corner $ports $plans $setup]
-            start $folder $condition
+            spice::start $folder $condition.sp > $condition.log 2> $condition.err
         } channel]} {
             lappend problems "$condition: $channel"
         } else {
@@ -353,7 +319,7 @@ proc ko_load::run {base netlist header corner loads arcs} {
     set figures [dict create]
     dict for {condition entry} $running {
         lassign $entry channel folder plans
-        set problem [finish $channel]
+        set problem [spice::finish $channel]
         if {[catch {collect $folder $condition $problem $plans $arcs} result]} {
             lappend problems "$condition: $result"
         } else {

@@ -46,19 +46,6 @@ proc th23::prepare {folder corner netlist} {
     close $channel
 }
 
-# Starts ngspice in the folder and returns its channel
-proc th23::start {folder} {
-    spice::run $folder open |[list ngspice -b deck.sp >& ngspice.log] w
-}
-
-# Waits for ngspice, and returns why it failed or an empty string
-proc th23::finish {channel} {
-    if {[catch {close $channel} message options]} {
-        return [spice::failure $message $options]
-    }
-    return ""
-}
-
 # Runs every corner at once, one ngspice each, in base/CORNER. Returns one
 # dict for each corner, with the measures or the problem that stopped it.
 proc th23::run {base netlist corners} {
@@ -77,14 +64,14 @@ proc th23::run {base netlist corners} {
     foreach corner $corners {
         set name [dict get $corner name]
         set folder [file join $base $name]
-        if {[catch {prepare $folder $corner $netlist; start $folder} channel]} {
+        if {[catch {prepare $folder $corner $netlist; spice::start $folder deck.sp >& ngspice.log} channel]} {
             dict set problems $name $channel
         } else {
             dict set running $name $channel
         }
     }
     dict for {name channel} $running {
-        set problem [finish $channel]
+        set problem [spice::finish $channel]
         if {$problem ne ""} {
             dict set problems $name $problem
         }

@@ -665,8 +665,8 @@ proc char::output {folder name} {
 }
 
 # Writes the deck, runs it and returns the values of each plan
-proc char::simulate {folder name title cell corner ports plans {setup {}}} {
-    write_text [file join $folder $name.sp] [deck $title $cell $corner $ports $plans $setup]
+proc char::simulate {folder name title cell corner ports plans} {
+    write_text [file join $folder $name.sp] [deck $title $cell $corner $ports $plans]
     results $folder $name [ngspice $folder $name] $plans
 }
 

@@ -37,6 +37,21 @@ proc spice::run {folder args} {
     }
 }
 
+# Starts ngspice -b with the arguments, a deck and its redirections, in the
+# folder, and returns the channel to wait on with spice::finish
+proc spice::start {folder args} {
+    run $folder open |[list ngspice -b {*}$args] w
+}
+
+# Waits for a run of spice::start, and returns why it failed or an empty
+# string
+proc spice::finish {channel} {
+    if {[catch {close $channel} message options]} {
+        return [failure $message $options]
+    }
+    return ""
+}
+
 # Why ngspice failed, from the message and options of the error that exec or
 # close raised
 proc spice::failure {message options} {

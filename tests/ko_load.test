@@ -166,22 +166,20 @@ test ko-load-liberty-outside {a load past the table} -body {
     ko_load::liberty_figure [ko_load::read_liberty $ko_small_path] [ko_arc D0_KO_fall] delay 0.0186 0.0235
 } -returnCodes error -result {index_2 0.0235 lies outside the table, 0.001 to 0.0234}
 
-test ko-load-liberty-two-groups {a second combinational group with cell_fall, and cell_rise still read from the one that has it} -body {
-    set library [ko_small_with "timing_type : non_seq_setup_rising;\n        rise_constraint" \
-        "timing_sense : negative_unate;\n        timing_type : combinational;\n        cell_fall"]
-    list [catch {ko_load::liberty_figure $library [ko_arc D0_KO_fall] delay 0.0186 0.0122} message] $message \
-        [format %.6g [ko_load::liberty_figure $library [ko_arc D0_KO_rise] delay 0.0186 0.0122]]
-} -result {1 {knv_regtmr_1 has 2 combinational timing groups of KO from D0 with cell_fall, not one} 0.3}
+test ko-load-liberty-two-groups {a second timing group of KO from D0} -body {
+    ko_small_figures [ko_small_with "    pin (KO) \{\n      direction : output;\n" \
+        "    pin (KO) \{\n      direction : output;\n      timing () \{\n        related_pin : \"D0\";\n      \}\n"]
+} -returnCodes error -result {cell knv_regtmr_1 has 2 timing groups of pin D0, not one}
 
 test ko-load-liberty-sense {a positive unate group for D0, whose tables describe other edges, and a non-unate one} -body {
     set positive [ko_small_with "timing_sense : negative_unate;" "timing_sense : positive_unate;"]
     set non_unate [ko_small_with "timing_sense : negative_unate;" "timing_sense : non_unate;"]
     list [catch {ko_small_figures $positive} message] $message [ko_small_figures $non_unate]
-} -result {1 {knv_regtmr_1: the cell_fall of KO from D0 is positive_unate, and the model's arc negative_unate} {0.25 0.05 0.3 0.125}}
+} -result {1 {knv_regtmr_1: the timing of KO from D0 is positive_unate, and the model's arc negative_unate} {0.25 0.05 0.3 0.125}}
 
 test ko-load-liberty-no-table {KO without its cell_fall from D0} -body {
     ko_small_figures [ko_small_with "cell_fall (delay_2x2)" "cell_fell (delay_2x2)"]
-} -returnCodes error -result {knv_regtmr_1 has 0 combinational timing groups of KO from D0 with cell_fall, not one}
+} -returnCodes error -result {timing has 0 groups cell_fall, not one}
 
 test ko-load-liberty-no-pin {knv_th22_1 without its pin A} -body {
     ko_load::loads [ko_small_with "pin (A) \{\n      direction : input;\n      capacitance : 0.004;" \
@@ -344,9 +342,9 @@ test ko-load-by-hand {KO falling as D0 rises, Q0 and Q1 at 12.13 fF and KO at 4.
 } -body {
     set arcs [dict create D0_KO_fall [ko_arc D0_KO_fall]]
     set loads [dict create adder {others 0.01213 ko 0.00405}]
-    set channel [ko_load::start $hand by_hand_adder_ko_fall]
+    set channel [spice::start $hand by_hand_adder_ko_fall.sp > by_hand_adder_ko_fall.log 2> by_hand_adder_ko_fall.err]
     set figures [ko_load::run $ours $netlist [ko_header $ours] $ko_typ $loads $arcs]
-    set problem [ko_load::finish $channel]
+    set problem [spice::finish $channel]
     if {$problem ne ""} {
         error $problem
     }

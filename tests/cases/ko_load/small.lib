@@ -31,15 +31,6 @@ library (small) {
       direction : output;
       timing () {
         related_pin : "D0";
-        timing_type : non_seq_setup_rising;
-        rise_constraint (delay_2x2) {
-          index_1 ("0.0186, 0.1");
-          index_2 ("0.001, 0.0234");
-          values ("9, 9", "9, 9");
-        }
-      }
-      timing () {
-        related_pin : "D0";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_2x2) {
