@@ -44,7 +44,7 @@ The slowest side state is chosen at the corner points only. For TH23 at 18.6 ps 
 
 | Item | Budget | Measured | State |
 |---|---|---|---|
-| CI on a clean clone, eight cores | at most 45 minutes | 2,676 s (2 s of tool checks, 2,674 s of `make test`), in `.ci/run` on a clean clone of 37842eb with nothing else running, 24 s inside the budget. Of that, each corner of the register's characterisation ran 623 to 983 s from its first start to its last end, and the faults of sign-off 475 s | met |
+| CI on a clean clone, eight cores | at most 45 minutes | 2,676 s (2 s of tool checks, 2,674 s of `make test`), in `.ci/run` on a clean clone of 37842eb with nothing else running. Of that, each corner of the register's characterisation ran 623 to 983 s from its first start to its last end, and the faults of sign-off 475 s. The same run on clean clones of 53463fd and dfca034, with nothing else running, took 2,659 s and 2,763 s, the faults of sign-off 454 s and 576 s | unmet in one run of three, listed in `signoff/pending` |
 | CI on a clean clone, two cores | at most 60 minutes | not run since the register. Its characterisation alone is 156.5 CPU-minutes, over 78 minutes on two cores. Before the register, 679 s on ebd0cdf with `taskset -c 6,7` | unmet, listed in `signoff/pending` |
 | transients for each cell and corner | at most 1,600 | 1,457 at the most, for knv_regtmr_1 | met |
 | phase 1 characterisation | about 40 CPU-minutes | 15.5 CPU-minutes for the four gates, 3.1 for knv_maj3_1 and 156.5 for knv_regtmr_1 | over, because a register transient takes 2.2 to 2.5 s against the plan's 1.2 to 1.6 s |
